@@ -1,0 +1,64 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bias_mirror: the loop that makes Qref conduct the DAC's current, and copies Qref's base drive onto the fingers.
+The DAC sources IDAC into qc (Qref's collector). If Qref takes less than IDAC, qc rises, MN1 conducts more, the
+hv PMOS mirror MP2/MP3 sources more into vb, and vb (hence Qref's base through RFC) rises until IC(Qref) = IDAC.
+The same vb feeds the power and replica fingers' manifold through RF (Rfeed), so every finger runs at Qref's density.
+A follower would need its gate above VCC at slow_cold (second review, case 3): the PMOS mirror sources vb instead.
+Loop (scripts in the failure notes): dominant pole at qc by CC, lead by RZ; unity gain 14-71 MHz, phase margin >= 47 deg
+over the five corners (run lg, cc=50p rz=100 rpd=10k k=8 rdeg=3k).} -400 -560 0 0 0.25 0.25 {}
+C {iopin.sym} -400 -300 0 0 {name=p0 lab=vcc}
+C {iopin.sym} -400 -280 0 0 {name=p1 lab=qc}
+C {iopin.sym} -400 -260 0 0 {name=p2 lab=qb}
+C {iopin.sym} -400 -240 0 0 {name=p3 lab=vbias}
+C {iopin.sym} -400 -220 0 0 {name=p4 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN1 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=dn}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=qc}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=sn}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+T {MN1 20/1 hv: gate on Qref's collector; wide so qc stays 0.69-0.91 V (DAC headroom >= 1.0 V)} 60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RDEG w=0.5e-6 l=5.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 70 0 0 {name=l5 lab=sn}
+C {lab_pin.sym} 0 130 0 0 {name=l6 lab=vss}
+T {RDEG 3.1 kohm: degenerates MN1 so the loop gain spreads 4:1 and not 10:1 over the corners} 60 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MP2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 1 {name=l7 lab=vcc}
+C {lab_pin.sym} -20 -200 0 0 {name=l8 lab=dn}
+C {lab_pin.sym} 20 -170 0 1 {name=l9 lab=dn}
+C {lab_pin.sym} 20 -200 0 1 {name=l10 lab=vcc}
+T {MP2 4/1 hv: mirror diode} 60 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -200 0 0 {name=MP3 l=1u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -230 0 1 {name=l11 lab=vcc}
+C {lab_pin.sym} 280 -200 0 0 {name=l12 lab=dn}
+C {lab_pin.sym} 320 -170 0 1 {name=l13 lab=vb}
+C {lab_pin.sym} 320 -200 0 1 {name=l14 lab=vcc}
+T {MP3 8 x MP2: sources RPD's 0.1 mA plus the 44 fingers' base current (up to 0.1 mA at slow_hot) with 0.7 V of headroom at 1.9 V} 360 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -60 0 0 {name=RPD w=0.5e-6 l=19.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 -90 0 0 {name=l15 lab=vb}
+C {lab_pin.sym} 300 -30 0 0 {name=l16 lab=vss}
+T {RPD 10 kohm: pull-down, so MP3 always conducts and vb has a low, defined impedance (second pole near 40 MHz)} 340 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 -60 0 0 {name=CC model=cap_cmim w=91.5e-6 l=91.5e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} -200 -90 0 0 {name=l17 lab=qc}
+C {lab_pin.sym} -200 -30 0 0 {name=l18 lab=ccz}
+T {CC 50 pF (4 x 91.5 um square): dominant pole at qc; returned to VCC (an AC ground like vss), so that qc rises with VCC at power-up and the loop starts at once instead of after IDAC has charged 50 pF from 0 V} -380 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -200 40 0 0 {name=RZ w=2e-6 l=0.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 10 0 0 {name=l19 lab=ccz}
+C {lab_pin.sym} -200 70 0 0 {name=l20 lab=vcc}
+T {RZ 110 ohm: zero near the vb pole, phase margin from 30 to 47 deg at fast_cold} -380 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 -60 0 0 {name=RF w=2e-6 l=1.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 -90 0 0 {name=l21 lab=vb}
+C {lab_pin.sym} 500 -30 0 0 {name=l22 lab=vbias}
+T {RF (Rfeed) 216 ohm to the manifold: 44 fingers' base current drops at most 21 mV (slow_hot)} 540 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 60 0 0 {name=RFC w=0.5e-6 l=18.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 30 0 0 {name=l23 lab=vb}
+C {lab_pin.sym} 500 90 0 0 {name=l24 lab=qb}
+T {RFC 9.5 kohm = 44 x RF: Rfeed's copy for Qref's one finger, so the feed drop cancels} 540 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 700 -60 0 0 {name=CWVB model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 700 -90 0 0 {name=l25 lab=vb}
+C {lab_pin.sym} 700 -30 0 0 {name=l26 lab=vss}
+T {estimated wire load: vb runs about 100 um of Metal2 to the core, 0.2 fF/um} 740 -60 0 0 0.2 0.2 {}

@@ -1,9 +1,9 @@
 # eband_pa: the self-calibrating E-band power amplifier (IHP SG13G2).
 #   make typ    cold start at typical, calibration, S-parameters at the code
 #   make test   tcltest suites, the logic test, signoff run, then the pending list
-# Other targets of the specification (corners, core, cal, model, compress,
-# datasheet) are not built yet: each stops with that word and stands in
-# signoff/pending.
+#   make corners  every row at the five corners (signoff run --only spec)
+# Other targets of the specification (core, cal, model, compress, datasheet)
+# are not built yet: each stops with that word and stands in signoff/pending.
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -57,7 +57,12 @@ test: tcltest logic signoff
 	@echo "== signoff/pending (open items, printed by make test)"
 	@cat signoff/pending
 
-corners core cal model compress datasheet:
+# cal and sp (and every other row) across the five corners, with the
+# fixed-seed mismatch samples on cal
+corners: netlist vvp
+	signoff run $(CONFIG) --only spec
+
+core cal model compress datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

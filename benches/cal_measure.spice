@@ -12,6 +12,9 @@ save i(v.xdut.viq) i(vvcc) i(vvddl) i(v.xdut.virep) v(xdut.d4) v(xdut.d3) v(xdut
 run
 let iq = i(v.xdut.viq)
 let ta = tstopv - 200e-9
+* the final levels, read 1 ns before the end (an 'at' on the last point can
+* fall outside the run by rounding)
+let tfin = tstopv - 1e-9
 meas tran iqf avg iq from=$&ta to=$&tstopv
 meas tran irepf avg i(v.xdut.virep) from=$&ta to=$&tstopv
 let iq_err_pct = 100*abs(iqf - 24.0e-3)/24.0e-3
@@ -27,13 +30,13 @@ let ihi = iqf*1.02
 let ilo = iqf*0.98
 meas tran thi when iq=$&ihi cross=last
 meas tran tlo when iq=$&ilo cross=last
-meas tran c4 find v(xdut.d4) at=$&tstopv
-meas tran c3 find v(xdut.d3) at=$&tstopv
-meas tran c2 find v(xdut.d2) at=$&tstopv
-meas tran c1 find v(xdut.d1) at=$&tstopv
-meas tran c0 find v(xdut.d0) at=$&tstopv
+meas tran c4 find v(xdut.d4) at=$&tfin
+meas tran c3 find v(xdut.d3) at=$&tfin
+meas tran c2 find v(xdut.d2) at=$&tfin
+meas tran c1 find v(xdut.d1) at=$&tfin
+meas tran c0 find v(xdut.d0) at=$&tfin
 let cal_code = 16*(c4 gt vhalf) + 8*(c3 gt vhalf) + 4*(c2 gt vhalf) + 2*(c1 gt vhalf) + (c0 gt vhalf)
-meas tran errf find v(cal_err) at=$&tstopv
+meas tran errf find v(cal_err) at=$&tfin
 let cal_err_flag = errf gt vhalf
 print iq_err_pct iq_precal_err_pct pdc_mw track_pct cal_code cal_err_flag
 * DONE last: if it never rises this measure fails, and cal_cycles is not printed

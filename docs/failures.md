@@ -1,0 +1,107 @@
+# Design failures
+
+One note a failure: what failed, its cause, its fix. Runs named here are the
+benches of `signoff/eband_pa.toml` run with `signoff sim ... --corner C`
+unless a scratch run is named; figures from scratch runs are marked so.
+
+## Core and RF
+
+1. **The cascode's output resistance was negative at 73 GHz (-4 ohm, K = -4.7).**
+   Cause: the CB bases reached their AC ground only through L_cbb and the
+   core's CB-rail manifold (12-24 pH), which makes the CB base inductive
+   (Design of Millimeter-wave Power Amplifiers using InP Heterojunction
+   Bipolar Transistors, section 3.4). Fix: a local 0.5 pF cap_cmim (CDCB) on
+   the CB rail in every segment (`pa_cell`); the output resistance became
+   +0.4 ohm. Scratch runs of the core's S-parameters.
+2. **The core as one 44-finger row lost 12 dB of gain.** Cause: fed from the
+   centre, the outer fingers sat 36 pH further out on the base, collector
+   and CB manifolds than the inner ones (second review, case 1): the core's
+   MAG at 73 GHz fell from 19 dB (ideal manifolds) to 7 dB and K rose to
+   11.7. Fix: four segments in a 2 x 2 block fed by an H-tree, every finger
+   on the same path (`pa_core`); MSG 18.8 dB at tt (bench `mag`).
+3. **5 pH of emitter return a segment cut the MSG from 19 to 11 dB.** Cause:
+   the shared emitter inductance feeds the output back to the input. Fix in
+   the estimate's basis, not in a number: each finger's emitter is to sit on
+   the Metal1 ground plane through its own contact stack (about 10 pH a
+   finger, 1 pH a segment; `pa_core`). This is the layout's first care, and
+   the R4 sweep (L_emit +-50 %) shows mu at 0.96 with 1.5 pH: still open.
+4. **A gain flatness of 4.9 dB at slow_hot** with networks sized at tt alone
+   (bench `sp`, slow_hot: gain 6.5 dB, flatness 4.88 dB). Cause: a single
+   L-section from 50 ohm to the 3 ohm manifold has a loaded Q near 4, and
+   cap_cmim moves +-10 % with its corner, so the band moved by its own
+   width. Fix: two L-sections in `match_in` and all network sizes searched
+   over the core's S-parameters at the five corners at once; bench `sp` now
+   gives 7.10 dB / 0.56 dB at slow_hot, 9.93 dB / 1.72 dB at fast_cold,
+   8.79 dB / 1.27 dB at tt.
+5. **The coil model cancelled its own inductance at 1 GHz.** Cause: the
+   DC-resistance branch (RDC parallel CDC) had its corner at 0.3 GHz, so at
+   1 GHz it added -j0.76 ohm against the coil's +j0.89 ohm (Leff 19 pH of
+   100 pH). Fix: corner at 30 MHz (`coil`); Leff 127 pH at 1 GHz, 102 pH at
+   73 GHz (scratch check of the coil alone).
+
+## Bias loop
+
+6. **The bias loop oscillated** between 2 and 60 mA (scratch transient of
+   the loop with an ideal DAC). Cause: the loop's gain-bandwidth with 2.4 pF
+   at qc was 170-350 MHz against a second pole near 40 MHz at vb (the fingers'
+   bases through Rfeed); phase margin below zero. Fix: CC = 50 pF at qc with
+   RZ = 110 ohm for a zero near that pole, RDEG = 3.1 kohm on MN1: unity
+   gain 14-71 MHz, phase margin 47 deg or more at the five corners (scratch
+   loop-gain runs, loop broken at MN1's gate).
+7. **At slow_hot the loop ran out of range: Iq 16.9 mA with qc at 1.74 V.**
+   Cause: beta is 274 there, so the 44 fingers draw about 0.1 mA of base
+   current, which the 4:1 PMOS mirror could not source through MN1's 6 kohm
+   degeneration. Fix: mirror 8:1, RDEG 3.1 kohm, RPD 10 kohm; qc 0.69-0.91 V
+   at the five corners (scratch loop-gain runs).
+8. **The loop started 170 ns late at power-up.** Cause: CC (50 pF) returned
+   to ground, so IDAC had to charge it from 0 V before MN1 conducted; the
+   amplifier stayed off until 370 ns and then overshot to 42 mA (bench
+   `cal`, tt, waveform read from its run). Fix: CC returned to VCC, an AC
+   ground as good as vss, so qc rises with VCC and the loop starts with it.
+9. **The comparator's reference settled in about 1.2 us.** Cause: all
+   mirror gates hung on the IREF diode node (about 14 kohm, 13 pF); the
+   large tails and the Rref copy, leaving triode as VCC rose, dumped about
+   4.4 pC onto it, so the Rref current started at 57 uA and decayed with a
+   150-240 ns time constant. The search then decided on a wrong threshold
+   and ended on code 28 (bench `cal`, tt, with a stand-in DAC: Iq +16.8 %).
+   Fix: small tails, a follower-buffered gate line with a start-up switch
+   and its own compensation (`cmp`); the reference settles 61-72 ns after
+   VCC reaches 1.9 V at the five corners (bench `cmp_start`).
+10. **The DAC's reference drifted for 300 ns after power-up** (ibias node
+    1.22 V at 200 ns, 0.82 V at 480 ns at tt), so Iq crept while the
+    search made its first decisions: final code 24 and Iq 11.6 % high at
+    slow_cold, reset-code error 17-49 % at tt (bench `cal`). Cause and fix:
+    see the note added with the DAC's start-up fix below.
+
+## Logic, co-simulation and benches
+
+11. **d_cosim counted two clock edges for one.** Cause: adc_bridge gives
+    UNKNOWN between its thresholds, so a rising clock reached the logic as
+    0 -> x -> 1. Fix: the wrapper holds each input's last known level
+    through that band (`pa_cal_cosim`); the co-simulation smoke test gives
+    26 edges from POR_N to DONE, as the Icarus test.
+12. **"time reversal in Icarus Shim VPI" voided the cold start.** Cause: with
+    a 1 ps time precision in the logic, any step the analog solver rejected
+    after the logic had advanced was reported as an error (bench `cal`, tt).
+    Fix: the logic's timescale is 1 ns / 1 ns, so a rejected step of up to
+    1 ns is not a reversal; the 20 ns clock needs no finer grid.
+13. **The cold start took 4 minutes for 400 ns** (scratch, tt). Cause: the
+    clock's pulse source restarts the time step at each of its corners, and
+    during the bias-up the analog part then crawled at 20 ps steps (13,000
+    rejected points). Fix: the bench's 50 MHz generator is a sine from 0 to
+    VDDL, squared by the logic's input bridge: 14-20 s for the whole 2.4 us.
+14. **A held code of 28 gave code 16's bits.** Cause: `floor()` in the
+    B-sources' brace expressions did not evaluate as written. Fix: the
+    bench passes the five bits as parameters (`pa_cal_held`).
+15. **Measures at the run's last point failed** ("out of interval", bench
+    `cal_vcc_first`). Cause: rounding put the stop time just past the last
+    point. Fix: final levels are read 1 ns before the end (`cal_measure`).
+
+## Open (listed in signoff/pending)
+
+- `cb_bias` sources 0.1 mA with a drop of 4-110 mV (slowest at slow_hot);
+  its error amplifier has too little gain (scratch runs of cb_bias alone).
+- The comparator's offset is 0.55 mV at one sigma (10 seeds, bench
+  `cmp_offset`), against 0.5 mV (1 mV at 2 sigma) in the budget.
+- mu falls to 0.93 at fast_cold when L_cbb and L_emit are halved, and to
+  0.96 with L_emit at 1.5 times its estimate (bench `sp_sweep`).

@@ -15,4 +15,7 @@ vclk clk 0 sin({vlogic/2} {vlogic/2} 50meg 0 0 -90)
 rin rfin 0 50
 rout rfout 0 50
 xdut rfin rfout vcc vddl 0 iref clk por_n done cal_err eband_pa
-.tran 0.5n {tstop}
+* A cold start: every node starts at 0 V (uic), as the supplies do. The
+* operating point at zero supply is then not solved; with mismatch it failed
+* once in 50 runs (tt, seed 3: 'timestep too small'; failure notes).
+.tran 0.5n {tstop} uic

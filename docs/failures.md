@@ -68,36 +68,77 @@ unless a scratch run is named; figures from scratch runs are marked so.
    and its own compensation (`cmp`); the reference settles 61-72 ns after
    VCC reaches 1.9 V at the five corners (bench `cmp_start`).
 10. **The DAC's reference drifted for 300 ns after power-up** (ibias node
-    1.22 V at 200 ns, 0.82 V at 480 ns at tt), so Iq crept while the
-    search made its first decisions: final code 24 and Iq 11.6 % high at
-    slow_cold, reset-code error 17-49 % at tt (bench `cal`). Cause and fix:
-    see the note added with the DAC's start-up fix below.
+    1.22 V at 200 ns, 0.82 V at 480 ns at tt), so Iq crept while the search
+    made its first decisions: final code 24 and Iq 11.6 % high at slow_cold,
+    reset-code error 17-49 % at tt (bench `cal`). Cause: the source and
+    cascode gate lines couple mostly to VCC through the devices' gate-source
+    and gate-to-well capacitance, so the ramp drags them up; then only 25 uA
+    opened the sources' Vsg against about 5.6 pF. Fix: unit source 3u/0.6u
+    (11 times less area, same W/L), unit cascode 6u/0.4u, and about 20 fF on
+    each bit's cascode drain so that a code step does not kick the cascode
+    line (`bias_dac`). The output settles within 0.1 LSB 54-70 ns after VCC
+    reaches 1.9 V at the five corners (bench `dac_start`, runs of its
+    designer); matching cost: a unit's sigma(I) rises from 0.8 % to about
+    2.7 % (an estimate: see `mismatch_dac_bits` in the pending list).
+    Reset-code error after the fix: 0.28 % at tt, 0.18 % at fast_hot (bench
+    `cal`).
+11. **The cold start stalled at slow_cold** at 168-172 ns (VCC 1.6-1.7 V,
+    the fingers turning on), in 2-4 ps steps for ever (bench `cal`). Cause:
+    XSPICE lowers trtol to 1 for its devices, and with reltol = 1e-4 the
+    time-step control crawled where the manifold rings by about 2 mV near
+    2 GHz during turn-on (scratch run with the logic held: the same stall
+    with trtol = 1 and no d_cosim). Fix: the sign-off's reltol back to its
+    default (1e-3), keeping gear integration; the slow_cold cold start then
+    runs in 61 s with Iq within 0.23 % of target. The 2 GHz ringing during
+    turn-on is noted for the stabiliser's next revision.
+12. **The DAC's compliance read 0.17 V low in a transient sweep** (its
+    designer's runs, and the first `dac_margin` deck: 0.98 V). Cause: the
+    sweep's dV/dt through the cascodes' drain-gate capacitance reached the
+    25 uA reference. Fix: a slow sweep (0.16 V/us, `dac_margin`) and stepped
+    10 mV points (`dac_compliance`).
+13. **The level shifter's output rose to 0.43-0.6 V during a 200 ns VCC ramp
+    with VDDL absent** (its designer's bench `lvl_shift_tr`). Cause: the
+    VDDL-absent detector's pull-up was too weak. Fix: MPd L = 2u; the peak
+    is 0.07-0.08 V.
+14. **The comparator's delay was 48-50 ns for 1.4 mV** (its designer's bench
+    `cmp_dc`). Cause: the tail's step kicked the 8 kohm reference through
+    the input capacitance, and stage 1 recovered slowly. Fix: cascodes gated
+    at VCC, 150 fF neutralisation, 50 uA tail: 22-27 ns at the five corners.
 
 ## Logic, co-simulation and benches
 
-11. **d_cosim counted two clock edges for one.** Cause: adc_bridge gives
+15. **d_cosim counted two clock edges for one.** Cause: adc_bridge gives
     UNKNOWN between its thresholds, so a rising clock reached the logic as
     0 -> x -> 1. Fix: the wrapper holds each input's last known level
     through that band (`pa_cal_cosim`); the co-simulation smoke test gives
     26 edges from POR_N to DONE, as the Icarus test.
-12. **"time reversal in Icarus Shim VPI" voided the cold start.** Cause: with
+16. **"time reversal in Icarus Shim VPI" voided the cold start.** Cause: with
     a 1 ps time precision in the logic, any step the analog solver rejected
     after the logic had advanced was reported as an error (bench `cal`, tt).
     Fix: the logic's timescale is 1 ns / 1 ns, so a rejected step of up to
     1 ns is not a reversal; the 20 ns clock needs no finer grid.
-13. **The cold start took 4 minutes for 400 ns** (scratch, tt). Cause: the
+17. **The cold start took 4 minutes for 400 ns** (scratch, tt). Cause: the
     clock's pulse source restarts the time step at each of its corners, and
     during the bias-up the analog part then crawled at 20 ps steps (13,000
     rejected points). Fix: the bench's 50 MHz generator is a sine from 0 to
     VDDL, squared by the logic's input bridge: 14-20 s for the whole 2.4 us.
-14. **A held code of 28 gave code 16's bits.** Cause: `floor()` in the
+18. **A held code of 28 gave code 16's bits.** Cause: `floor()` in the
     B-sources' brace expressions did not evaluate as written. Fix: the
     bench passes the five bits as parameters (`pa_cal_held`).
-15. **Measures at the run's last point failed** ("out of interval", bench
+19. **Measures at the run's last point failed** ("out of interval", bench
     `cal_vcc_first`). Cause: rounding put the stop time just past the last
     point. Fix: final levels are read 1 ns before the end (`cal_measure`).
 
+20. **One mismatch sample of the cold start found no operating point**
+    (tt, seed 3: "Transient op failed, timestep too small"; CI run of
+    2026-12-21 22:32, bench `cal`). Cause: the operating point at zero
+    supply, with the kit's HBT self-heating (tool notes). Fix: the cold
+    start begins from every node at 0 V (`uic` in `cal_rig`), as the
+    supplies do; the same deck then gives Iq within 0.92 % of target (scratch
+    rerun of that sample's deck).
+
 ## Open (listed in signoff/pending)
+
 
 - `cb_bias` sources 0.1 mA with a drop of 4-110 mV (slowest at slow_hot);
   its error amplifier has too little gain (scratch runs of cb_bias alone).

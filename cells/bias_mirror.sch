@@ -42,14 +42,14 @@ C {sg13g2_pr/rppd.sym} 300 -60 0 0 {name=RPD w=0.5e-6 l=19.5e-6 model=rppd body=
 C {lab_pin.sym} 300 -90 0 0 {name=l15 lab=vb}
 C {lab_pin.sym} 300 -30 0 0 {name=l16 lab=vss}
 T {RPD 10 kohm: pull-down, so MP3 always conducts and vb has a low, defined impedance (second pole near 40 MHz)} 340 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -200 -60 0 0 {name=CC model=cap_cmim w=91.5e-6 l=91.5e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 -60 0 0 {name=CC model=cap_cmim w=91.5e-6 l=91.5e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} -200 -90 0 0 {name=l17 lab=qc}
 C {lab_pin.sym} -200 -30 0 0 {name=l18 lab=ccz}
-T {CC 50 pF (4 x 91.5 um square): dominant pole at qc; returned to VCC (an AC ground like vss), so that qc rises with VCC at power-up and the loop starts at once instead of after IDAC has charged 50 pF from 0 V} -380 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -200 40 0 0 {name=RZ w=2e-6 l=0.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {CC + CC2 50 pF (2 + 2 x 91.5 um square): dominant pole at qc. CC returns to VCC and CC2 to vss (both AC grounds), so at power-up the pair divides VCC and qc starts near VCC/2, close to its 0.7-0.9 V: from 0 V the loop started 170 ns late, from VCC it overshot to 41 mA (failure notes)} -380 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -200 40 0 0 {name=RZ w=2e-6 l=1.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 10 0 0 {name=l19 lab=ccz}
 C {lab_pin.sym} -200 70 0 0 {name=l20 lab=vcc}
-T {RZ 110 ohm: zero near the vb pole, phase margin from 30 to 47 deg at fast_cold} -380 40 0 0 0.2 0.2 {}
+T {RZ, RZ2 216 ohm each (110 ohm for the pair): zero near the vb pole, phase margin from 30 to 47 deg at fast_cold} -380 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 -60 0 0 {name=RF w=2e-6 l=1.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -90 0 0 {name=l21 lab=vb}
 C {lab_pin.sym} 500 -30 0 0 {name=l22 lab=vbias}
@@ -62,3 +62,9 @@ C {sg13g2_pr/cap_cpara.sym} 700 -60 0 0 {name=CWVB model=cparasitic C=20f spicep
 C {lab_pin.sym} 700 -90 0 0 {name=l25 lab=vb}
 C {lab_pin.sym} 700 -30 0 0 {name=l26 lab=vss}
 T {estimated wire load: vb runs about 100 um of Metal2 to the core, 0.2 fF/um} 740 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -300 -60 0 0 {name=CC2 model=cap_cmim w=91.5e-6 l=91.5e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} -300 -90 0 0 {name=l27 lab=qc}
+C {lab_pin.sym} -300 -30 0 0 {name=l28 lab=ccz2}
+C {sg13g2_pr/rppd.sym} -300 40 0 0 {name=RZ2 w=2e-6 l=1.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 10 0 0 {name=l29 lab=ccz2}
+C {lab_pin.sym} -300 70 0 0 {name=l30 lab=vss}

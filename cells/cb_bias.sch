@@ -9,7 +9,7 @@ Vce = VCB - Vbe >= 0.55 V. Push-pull: MP sources the CB bases' current (24 mA / 
 sinks a standing 0.2 mA, so the rail holds when avalanche under drive reverses the base current (design review R8).
 A follower cannot be used: its gate would sit above VCC. MA1/MA2 compare vcb with the divider and drive MP.
 AC ground: CG 5.4 pF beside the damping branch RD + CD (R8: no series R in the CB-base ground; its damping in parallel).
-First cut, run cbb at five corners: sourcing 0.1 mA drops vcb by 4-110 mV (slowest at slow_hot), 98 % within 62 ns of the ramp's end.} -400 -620 0 0 0.25 0.25 {}
+With MP 20/0.5 and a 15 uA tail, sourcing 1 mA at power-up pulled vcb to 0 V at slow_hot and the search ran on a settling current (failure notes); now vcb holds 1.37 V at slow_hot under that load (scratch start-up run of the block).} -400 -620 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p0 lab=vcc}
 C {iopin.sym} -400 -280 0 0 {name=p1 lab=vcb}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=vss}
@@ -29,12 +29,12 @@ C {lab_pin.sym} -40 -80 0 1 {name=l8 lab=nb}
 C {lab_pin.sym} -80 -50 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} -80 -80 0 0 {name=l10 lab=vss}
 T {RBIAS 71 k into MB 2/2: 15 uA bias} -100 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=MT l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=MT l=2u w=2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 80 100 0 0 {name=l12 lab=nb}
 C {lab_pin.sym} 120 130 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 120 100 0 1 {name=l14 lab=vss}
-T {MT 2/2: tail 15 uA} 160 100 0 0 0.2 0.2 {}
+T {MT 4 x 2/2: tail 60 uA, so that g slews MP's 80 um gate within the ramp} 160 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=MA1 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l15 lab=g}
 C {lab_pin.sym} 80 0 0 0 {name=l16 lab=vref}
@@ -46,23 +46,23 @@ C {lab_pin.sym} 280 0 0 0 {name=l20 lab=vcb}
 C {lab_pin.sym} 320 30 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} 320 0 0 1 {name=l22 lab=vss}
 T {MA1/MA2 10/1: error pair; the mirror's diode on the vcb side makes the loop negative} 360 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -150 0 0 {name=MA3 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -150 0 0 {name=MA3 l=1u w=4u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -180 0 1 {name=l23 lab=vcc}
 C {lab_pin.sym} 280 -150 0 0 {name=l24 lab=dd}
 C {lab_pin.sym} 320 -120 0 1 {name=l25 lab=dd}
 C {lab_pin.sym} 320 -150 0 1 {name=l26 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -150 0 0 {name=MA4 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -150 0 0 {name=MA4 l=1u w=4u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -180 0 1 {name=l27 lab=vcc}
 C {lab_pin.sym} 80 -150 0 0 {name=l28 lab=dd}
 C {lab_pin.sym} 120 -120 0 1 {name=l29 lab=g}
 C {lab_pin.sym} 120 -150 0 1 {name=l30 lab=vcc}
-T {MA3/MA4 4/1: mirror load} 160 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -150 0 0 {name=MP l=0.5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MA3/MA4 4 x 4/1: mirror load for the 60 uA tail} 160 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -150 0 0 {name=MP l=0.5u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -180 0 1 {name=l31 lab=vcc}
 C {lab_pin.sym} 480 -150 0 0 {name=l32 lab=g}
 C {lab_pin.sym} 520 -120 0 1 {name=l33 lab=vcb}
 C {lab_pin.sym} 520 -150 0 1 {name=l34 lab=vcc}
-T {MP 20/0.5: sources up to 0.3 mA with 0.3 V across it at 1.9 V} 560 -150 0 0 0.2 0.2 {}
+T {MP 80/0.5: sources 1 mA with 0.4 V across it at 1.9 V: at power-up the CB bases draw that while the CE devices saturate} 560 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MN l=2u w=16u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l35 lab=vcb}
 C {lab_pin.sym} 480 0 0 0 {name=l36 lab=nb}

@@ -58,6 +58,14 @@ unless a scratch run is named; figures from scratch runs are marked so.
    amplifier stayed off until 370 ns and then overshot to 42 mA (bench
    `cal`, tt, waveform read from its run). Fix: CC returned to VCC, an AC
    ground as good as vss, so qc rises with VCC and the loop starts with it.
+   That in turn started qc at VCC: Iq overshot to 41 mA at slow_hot and was
+   still falling 200 ns after POR_N, so the search decided on a moving
+   current (worst mismatch sample 6.65 %, 2 of 50 above 6 %: CI run of
+   2026-12-21 22:45; bench `cal`, slow_hot, seed 2). Fix: CC split into two
+   25 pF halves, one to VCC and one to vss, each with its own 216 ohm RZ
+   (the same pole and zero): the pair divides VCC, so qc starts near VCC/2,
+   close to its 0.7-0.9 V. At slow_hot the worst of 10 seeds fell to 2.26 %
+   and the reset-code error to 0.17 % (bench `cal`, slow_hot).
 9. **The comparator's reference settled in about 1.2 us.** Cause: all
    mirror gates hung on the IREF diode node (about 14 kohm, 13 pF); the
    large tails and the Rref copy, leaving triode as VCC rose, dumped about
@@ -137,12 +145,20 @@ unless a scratch run is named; figures from scratch runs are marked so.
     supplies do; the same deck then gives Iq within 0.92 % of target (scratch
     rerun of that sample's deck).
 
+21. **The CB rail collapsed at power-up at slow_hot** (0.56 V at 180 ns,
+    1.06 V at 220 ns, 1.36 V at 420 ns; bench `cal`, slow_hot, seed 4).
+    Cause: while the CE devices saturate, the CB bases draw about 1 mA, and
+    MP (20/0.5) with a 15 uA error amplifier sourced far less. Fix: MP
+    80/0.5, amplifier tail 60 uA (`cb_bias`); under a 1 mA start-up load
+    vcb holds 1.37 V at slow_hot, and settles to 1.47 V by 220 ns in the
+    whole amplifier (scratch start-up run of the block; bench `cal`).
+
 ## Open (listed in signoff/pending)
 
 
-- `cb_bias` sources 0.1 mA with a drop of 4-110 mV (slowest at slow_hot);
-  its error amplifier has too little gain (scratch runs of cb_bias alone).
-- The comparator's offset is 0.55 mV at one sigma (10 seeds, bench
-  `cmp_offset`), against 0.5 mV (1 mV at 2 sigma) in the budget.
+- `cb_bias` has no bench of its own in the sign-off yet: its regulation
+  and start-up are known from scratch runs at tt and slow_hot only.
+- The comparator's offset is 0.665 mV at one sigma over the sign-off's 10
+  seeds (bench `cmp_offset`), against 0.5 mV (1 mV at 2 sigma) in the budget.
 - mu falls to 0.93 at fast_cold when L_cbb and L_emit are halved, and to
   0.96 with L_emit at 1.5 times its estimate (bench `sp_sweep`).

@@ -18,21 +18,21 @@ unless a scratch run is named; figures from scratch runs are marked so.
    and CB manifolds than the inner ones (second review, case 1): the core's
    MAG at 73 GHz fell from 19 dB (ideal manifolds) to 7 dB and K rose to
    11.7. Fix: four segments in a 2 x 2 block fed by an H-tree, every finger
-   on the same path (`pa_core`); MSG 18.8 dB at tt (bench `mag`).
+   on the same path (`pa_core`); MSG 18.8 dB at tt (bench `mag`, CI-3b724e7).
 3. **5 pH of emitter return a segment cut the MSG from 19 to 11 dB.** Cause:
    the shared emitter inductance feeds the output back to the input. Fix in
    the estimate's basis, not in a number: each finger's emitter is to sit on
    the Metal1 ground plane through its own contact stack (about 10 pH a
    finger, 1 pH a segment; `pa_core`). This is the layout's first care, and
-   the R4 sweep (L_emit +-50 %) shows mu at 0.96 with 1.5 pH: still open.
+   the R4 sweep (L_emit +-50 %) shows mu at 0.96 with 1.5 pH (CI-3b724e7): still open.
 4. **A gain flatness of 4.9 dB at slow_hot** with networks sized at tt alone
    (bench `sp`, slow_hot: gain 6.5 dB, flatness 4.88 dB). Cause: a single
    L-section from 50 ohm to the 3 ohm manifold has a loaded Q near 4, and
    cap_cmim moves +-10 % with its corner, so the band moved by its own
    width. Fix: two L-sections in `match_in` and all network sizes searched
    over the core's S-parameters at the five corners at once; bench `sp` now
-   gives 7.10 dB / 0.56 dB at slow_hot, 9.93 dB / 1.72 dB at fast_cold,
-   8.79 dB / 1.27 dB at tt.
+   gives 6.80 dB / 0.51 dB at slow_hot, 9.94 dB / 1.71 dB at fast_cold,
+   8.79 dB / 1.27 dB at tt (CI-3b724e7).
 5. **The coil model cancelled its own inductance at 1 GHz.** Cause: the
    DC-resistance branch (RDC parallel CDC) had its corner at 0.3 GHz, so at
    1 GHz it added -j0.76 ohm against the coil's +j0.89 ohm (Leff 19 pH of
@@ -60,12 +60,12 @@ unless a scratch run is named; figures from scratch runs are marked so.
    ground as good as vss, so qc rises with VCC and the loop starts with it.
    That in turn started qc at VCC: Iq overshot to 41 mA at slow_hot and was
    still falling 200 ns after POR_N, so the search decided on a moving
-   current (worst mismatch sample 6.65 %, 2 of 50 above 6 %: CI run of
-   2026-12-21 22:45; bench `cal`, slow_hot, seed 2). Fix: CC split into two
+   current (worst mismatch sample 6.65 %, 2 of 50 above 6 %: second CI
+   run, 2026-12-21 22:45; bench `cal`, slow_hot, seed 2). Fix: CC split into two
    25 pF halves, one to VCC and one to vss, each with its own 216 ohm RZ
    (the same pole and zero): the pair divides VCC, so qc starts near VCC/2,
    close to its 0.7-0.9 V. At slow_hot the worst of 10 seeds fell to 2.26 %
-   and the reset-code error to 0.17 % (bench `cal`, slow_hot).
+   and the reset-code error to 0.17 % (bench `cal`, slow_hot, CI-3b724e7).
 9. **The comparator's reference settled in about 1.2 us.** Cause: all
    mirror gates hung on the IREF diode node (about 14 kohm, 13 pF); the
    large tails and the Rref copy, leaving triode as VCC rose, dumped about
@@ -159,6 +159,6 @@ unless a scratch run is named; figures from scratch runs are marked so.
 - `cb_bias` has no bench of its own in the sign-off yet: its regulation
   and start-up are known from scratch runs at tt and slow_hot only.
 - The comparator's offset is 0.665 mV at one sigma over the sign-off's 10
-  seeds (bench `cmp_offset`), against 0.5 mV (1 mV at 2 sigma) in the budget.
-- mu falls to 0.93 at fast_cold when L_cbb and L_emit are halved, and to
-  0.96 with L_emit at 1.5 times its estimate (bench `sp_sweep`).
+  seeds (bench `cmp_offset`, CI-3b724e7), against 0.5 mV (1 mV at 2 sigma) in the budget.
+- mu falls to 0.948 at fast_cold when L_cbb and L_emit are halved, and to
+  0.96 with L_emit at 1.5 times its estimate (bench `sp_sweep`, CI-3b724e7).

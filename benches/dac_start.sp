@@ -7,8 +7,9 @@ bias_dac cold start: settling of the output current at the reset code 10000
 * of IREF), so the reference arrives as it does in the amplifier: IREF (25.0 uA)
 * into iref from t = 0, the replica's 2.40 mA drawn out of crep as the amplifier
 * biases up (170-200 ns), the comparator's out pin on a 1 Mohm load. idac is held
-* at 0.8 V (Qref's collector in the bias loop) with the 50 pF of that node beside
-* the source. POR_N rises when VCC reaches 1.9 V (t1v9); the calibration's first
+* at 0.8 V (Qref's collector in the bias loop) by an ideal source, so that node's
+* 50 pF has no part here and is left out.
+* POR_N rises when VCC reaches 1.9 V (t1v9); the calibration's first
 * decision is about 190 ns later.
 * Prints:
 *   idac_settle_ns    time after t1v9 after which |I(idac) - I_final| stays below
@@ -31,9 +32,8 @@ Iref  0 iref 25.0u
 Irep  crep 0 pwl(0 0 170n 0 200n 2.40m)
 xcmp  vcc vddl iref crep ibias out 0 cmp
 Rout  out 0 1meg
-* the bias loop holds the DAC's output near 0.8 V; 50 pF on that node
+* the bias loop holds the DAC's output near 0.8 V
 Vidac idac 0 0.8
-Cidac idac 0 50p
 
 * 0.1 LSB is 0.14 % of the 600 uA: the tolerance is set well below that
 .option method=gear reltol=1e-5 abstol=1e-12 vntol=1e-7

@@ -4,18 +4,21 @@ K {}
 V {}
 S {}
 E {}
-T {bias_mirror: the loop that makes Qref conduct the DAC's current, and copies Qref's base drive onto the fingers.
+T {bias_mirror: Qref's loop and the base feeds} -400 -620 0 0 0.35 0.35 {}
+T {The loop makes Qref conduct the DAC's current, and copies Qref's base drive onto the fingers.
 The DAC sources IDAC into qc (Qref's collector). If Qref takes less than IDAC, qc rises, MN1 conducts more, the
 hv PMOS mirror MP2/MP3 sources more into vb, and vb (hence Qref's base through RFC) rises until IC(Qref) = IDAC.
-The same vb feeds the power and replica fingers' manifold through RF (Rfeed), so every finger runs at Qref's density.
+The same vb feeds the power manifold through RF (Rfeed), the replica's bases through RFR (Rfeed N/Nr) and Qref through RFC
+(Rfeed N), so every finger runs at Qref's density. No feed is ever switched: the loop sees one load in every mode.
 A follower would need its gate above VCC at slow_cold (second review, case 3): the PMOS mirror sources vb instead.
 Loop (scripts in the failure notes): dominant pole at qc by CC, lead by RZ; unity gain 14-71 MHz, phase margin >= 47 deg
 over the five corners (run lg, cc=50p rz=100 rpd=10k k=8 rdeg=3k).} -400 -560 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p0 lab=vcc}
 C {iopin.sym} -400 -280 0 0 {name=p1 lab=qc}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=qb}
-C {iopin.sym} -400 -240 0 0 {name=p3 lab=vbias}
-C {iopin.sym} -400 -220 0 0 {name=p4 lab=vss}
+C {iopin.sym} -400 -240 0 0 {name=p3 lab=vbp}
+C {iopin.sym} -400 -220 0 0 {name=p4 lab=vbr}
+C {iopin.sym} -400 -200 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN1 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=dn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=qc}
@@ -37,7 +40,7 @@ C {lab_pin.sym} 320 -230 0 1 {name=l11 lab=vcc}
 C {lab_pin.sym} 280 -200 0 0 {name=l12 lab=dn}
 C {lab_pin.sym} 320 -170 0 1 {name=l13 lab=vb}
 C {lab_pin.sym} 320 -200 0 1 {name=l14 lab=vcc}
-T {MP3 8 x MP2: sources RPD's 0.1 mA plus the 44 fingers' base current (up to 0.1 mA at slow_hot) with 0.7 V of headroom at 1.9 V} 360 -210 0 0 0.2 0.2 {}
+T {MP3 8 x MP2: sources RPD's 0.1 mA plus the 49 fingers' base current (up to 0.11 mA at slow_hot); headroom at slow_hot with Rb's 0.55 V drop in the bench dac_margin} 360 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -60 0 0 {name=RPD w=0.5e-6 l=19.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -90 0 0 {name=l15 lab=vb}
 C {lab_pin.sym} 300 -30 0 0 {name=l16 lab=vss}
@@ -52,12 +55,16 @@ C {lab_pin.sym} -200 70 0 0 {name=l20 lab=vcc}
 T {RZ, RZ2 216 ohm each (110 ohm for the pair): zero near the vb pole, phase margin from 30 to 47 deg at fast_cold} -380 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 -60 0 0 {name=RF w=2e-6 l=1.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -90 0 0 {name=l21 lab=vb}
-C {lab_pin.sym} 500 -30 0 0 {name=l22 lab=vbias}
-T {RF (Rfeed) 216 ohm to the manifold: 44 fingers' base current drops at most 21 mV (slow_hot)} 540 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 60 0 0 {name=RFC w=0.5e-6 l=18.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 -30 0 0 {name=l22 lab=vbp}
+T {RF (Rfeed) 216 ohm to the power manifold: 40 fingers' base current drops at most 20 mV (slow_hot)} 540 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 60 0 0 {name=RFC w=0.5e-6 l=16.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 30 0 0 {name=l23 lab=vb}
 C {lab_pin.sym} 500 90 0 0 {name=l24 lab=qb}
-T {RFC 9.5 kohm = 44 x RF: Rfeed's copy for Qref's one finger, so the feed drop cancels} 540 60 0 0 0.2 0.2 {}
+T {RFC 8.64 kohm = N x RF (N = 40): Rfeed's copy for Qref's one finger, so the feed drop cancels} 540 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 160 0 0 {name=RFR w=2e-6 l=8.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 130 0 0 {name=l31 lab=vb}
+C {lab_pin.sym} 500 190 0 0 {name=l32 lab=vbr}
+T {RFR 1.08 kohm = (N/Nr) x RF (Nr = 8): the replica's feed, the same drop as a power finger's} 540 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 700 -60 0 0 {name=CWVB model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 700 -90 0 0 {name=l25 lab=vb}
 C {lab_pin.sym} 700 -30 0 0 {name=l26 lab=vss}

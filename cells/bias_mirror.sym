@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 0 100 0 {}
-L 4 100 0 100 240 {}
-L 4 100 240 -100 240 {}
-L 4 -100 240 -100 0 {}
+L 4 100 0 100 280 {}
+L 4 100 280 -100 280 {}
+L 4 -100 280 -100 0 {}
 L 4 -120 40 -100 40 {}
 B 5 -122.5 37.5 -117.5 42.5 {name=vcc dir=inout}
 T {vcc} -95 34 0 0 0.15 0.15 {}
@@ -21,10 +21,13 @@ L 4 -120 120 -100 120 {}
 B 5 -122.5 117.5 -117.5 122.5 {name=qb dir=inout}
 T {qb} -95 114 0 0 0.15 0.15 {}
 L 4 -120 160 -100 160 {}
-B 5 -122.5 157.5 -117.5 162.5 {name=vbias dir=inout}
-T {vbias} -95 154 0 0 0.15 0.15 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=vbp dir=inout}
+T {vbp} -95 154 0 0 0.15 0.15 {}
 L 4 -120 200 -100 200 {}
-B 5 -122.5 197.5 -117.5 202.5 {name=vss dir=inout}
-T {vss} -95 194 0 0 0.15 0.15 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=vbr dir=inout}
+T {vbr} -95 194 0 0 0.15 0.15 {}
+L 4 -120 240 -100 240 {}
+B 5 -122.5 237.5 -117.5 242.5 {name=vss dir=inout}
+T {vss} -95 234 0 0 0.15 0.15 {}
 T {@symname} -40 120 0 0 0.3 0.3 {}
 T {@name} -100 -25 0 0 0.2 0.2 {}

@@ -23,8 +23,8 @@ xl1 n1 n2 coil l=6.3p
 * 15 pH to each segment)
 xc1b n2 vss cap_cmim w=11.8e-6 l=11.8e-6 m=1
 xl1b n2 out coil l=3p
-* stabiliser: 1.4 ohm + 400 pH + 2.33 pF to ground, series resonance 5.2 GHz
-rst out st1 1.4
+* stabiliser: 1.4 ohm (rsil 10u/0.7u) + 400 pH + 2.33 pF to ground, series resonance 5.2 GHz
+xrst out st1 vss rsil w=10e-6 l=0.7e-6 b=0 m=1
 xlst st1 st2 coil l=400p
 xcst st2 vss cap_cmim w=39.4e-6 l=39.4e-6 m=1
 .ends match_in

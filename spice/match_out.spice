@@ -15,9 +15,9 @@
 .subckt match_out in out vcc vss
 * choke, 27 pH, to the supply decoupling node
 xlch in nv coil l=27p
-* supply decoupling: 1.9 pF (35.7 um square) beside 100 ohm + 3.0 pF (44.9 um)
+* supply decoupling: 1.9 pF (35.7 um square) beside 100 ohm (rsil 1u/13u) + 3.0 pF (44.9 um)
 xcv nv vss cap_cmim w=35.7e-6 l=35.7e-6 m=1
-rvd nv nvd 100
+xrvd nv nvd vss rsil w=1e-6 l=13e-6 b=0 m=1
 xcvd nvd vss cap_cmim w=44.9e-6 l=44.9e-6 m=1
 xlfeed vcc nv coil l=100p
 * series coil 62 pH, shunt 58 fF, DC block 1.2 pF

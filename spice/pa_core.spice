@@ -6,7 +6,7 @@
 * further out than its inner ones. Run as a row (feed to inner segment 12 pH,
 * inner to outer 24 pH), the core's MAG at 73 GHz fell from 19 to 7 dB and
 * its K rose to 11.7 (runs recorded in the failure notes). So the core is four
-* segments of 11 fingers (10 power and one replica, about 60 um each) in a
+* segments of 12 fingers (10 power and two replica, about 70 um each) in a
 * 2 x 2 block, each segment reached from the centre by the same path, an
 * H-tree on each manifold:
 *   LT1 = 35 um * 0.4 pH/um = 14 pH, centre to each pair of segments;
@@ -23,9 +23,12 @@
 *   the core's MSG fell from 19 to 11 dB, so the finger's ground is the
 *   layout's first care; an estimate to be replaced by an EM run of the
 *   drawn core.
-* Ports: brf (manifold centre), vcb (CB base rail centre), cout (collector
-* manifold centre), crep (replica collectors), qb qc (Qref), vss.
-.subckt pa_core brf vcb cout crep qb qc vss
+* The replica's lines (brep, its bases; vcbr, its CB rail; crep, its
+* collectors) carry DC only and join the four segments directly.
+* Ports: brf (manifold centre), brep (replica bases), vcb (CB base rail
+* centre), vcbr (replica CB rail), cout (collector manifold centre), crep
+* (replica collectors), qb qc (Qref), vss.
+.subckt pa_core brf brep vcb vcbr cout crep qb qc vss
 .param lt1=14p lt2=10p lemit=1p
 * base manifold
 lb12 brf b12 {lt1}
@@ -53,9 +56,9 @@ le1 e1 vss {lemit}
 le2 e2 vss {lemit}
 le3 e3 vss {lemit}
 le4 e4 vss {lemit}
-xs1 b1 v1 c1 crep e1 pa_cell
-xs2 b2 v2 c2 crep e2 pa_cell
-xs3 b3 v3 c3 crep e3 pa_cell
-xs4 b4 v4 c4 crep e4 pa_cell
+xs1 b1 brep v1 vcbr c1 crep e1 pa_cell
+xs2 b2 brep v2 vcbr c2 crep e2 pa_cell
+xs3 b3 brep v3 vcbr c3 crep e3 pa_cell
+xs4 b4 brep v4 vcbr c4 crep e4 pa_cell
 xref qb qc vss pa_ref
 .ends pa_core

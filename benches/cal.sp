@@ -4,7 +4,7 @@ eband_pa cal: cold start, RF idle, calibration logic acting
 * start; CLK 50 MHz from the start; POR_N rises at t1v9, when VCC reaches
 * 1.9 V (the ramp's end where vdd is 1.9 V). The run lasts 1.4 us after t1v9.
 * Figures: cal_measure.spice.
-.param tramp=200n
+.param tramp=200n nrise=1 toff=0
 .param t1v9={vdd > 1.9 ? tramp*1.9/vdd : tramp}
 .param tstop={t1v9 + 1.4u}
 .param tpor={t1v9}

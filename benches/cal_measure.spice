@@ -1,8 +1,10 @@
 * cold-start figures
 *
 * Included by the cold-start benches after their stimulus. The deck defines
-* tstop (the run's end) and tpor (the last rise of POR_N, from which
-* cal_cycles counts); the rail is vlogic and the supply vdd.
+* tstop (the run's end), tpor (the last rise of POR_N, from which
+* cal_cycles counts), nrise (which rise of DONE ends the search judged) and
+* toff (where the window of iq_off_peak_ma starts); the rail is vlogic and
+* the supply vdd.
 * Iq is the cell's current from its own pin vccpa. The replica's current is
 * the sum of its eight CB collectors (device probes: no meter in the IP).
 * Prints:
@@ -14,11 +16,13 @@
 *   pdc_mw            mean over the last 200 ns of vdd*(I(VCC) + I(VCCPA)) + vlogic*I(VDDL)
 *   track_pct         100*(Iq_final/(5*Irep) - 1), Irep the replica's current in the last
 *                     step of the search, scaled to the final code by the DAC's (56 + code)
-*   iq_off_peak_ma    the cell's peak current before DONE rises
+*   iq_off_peak_ma    the cell's peak current from toff until DONE rises
 *   iq_on_peak_ratio  the cell's peak current in the 200 ns after DONE, over Iq_final
 *   cal_code          the final code; cal_err_flag the final CAL_ERR level (0/1)
 .csparam tporv={tpor}
 .csparam tstopv={tstop}
+.csparam nrisev={nrise}
+.csparam toffv={toff}
 .csparam vhalf={vlogic/2}
 .csparam vddv={vdd}
 .csparam vlogv={vlogic}
@@ -46,7 +50,7 @@ let tfin = tstopv - 1e-9
 meas tran iqf avg iq from=$&ta to=$&tstopv
 let iq_err_pct = 100*abs(iqf - 24.0e-3)/24.0e-3
 * reset code: the 40 ns before the first decision
-meas tran tdec when v(xdut.d3)=$&vhalf rise=1
+meas tran tdec when v(xdut.d3)=$&vhalf rise=$&nrisev
 let tpre = tdec - 40e-9
 meas tran irpre avg irep from=$&tpre to=$&tdec
 let iq_precal_err_pct = 100*abs(5*irpre - 24.0e-3)/24.0e-3
@@ -66,8 +70,8 @@ let cal_err_flag = errf gt vhalf
 print iq_err_pct iq_precal_err_pct pdc_mw cal_code cal_err_flag
 * DONE and what follows it: if DONE never rises these fail, and nothing
 * below is printed
-meas tran tdone when v(done)=$&vhalf rise=1
-meas tran iq_off_peak max iq from=0 to=$&tdone
+meas tran tdone when v(done)=$&vhalf rise=$&nrisev
+meas tran iq_off_peak max iq from=$&toffv to=$&tdone
 let iq_off_peak_ma = 1000*iq_off_peak
 let ton = tdone + 200e-9
 meas tran iq_on_peak max iq from=$&tdone to=$&ton

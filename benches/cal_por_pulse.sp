@@ -4,7 +4,7 @@ eband_pa cal, POR_N pulse mid-search: the search reruns
 * returns to the reset code at once and searches again from the new rise
 * (design review R6). Figures as bench cal; cal_cycles counts from POR_N's
 * second rise.
-.param tramp=200n
+.param tramp=200n nrise=1 toff=0
 .param t1v9={vdd > 1.9 ? tramp*1.9/vdd : tramp}
 .param tstop={t1v9 + 340n + 1.4u}
 .param tpor={t1v9 + 340n}

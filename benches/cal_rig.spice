@@ -9,13 +9,10 @@
 * cal_measure.spice for the figures.
 .include $ROOT/spice/pa_cal_cosim.spice
 .include $ROOT/spice/eband_pa.spice
-* reference: a real source ends its compliance below VCC, so the bench's
-* 25.0 uA comes through an hv PMOS mirror on the reference's own supply
-* line (vref_sup follows VCC and stays out of the IP's power)
-vref_sup vrs 0 pwl(0 0 {tramp} {vdd})
-iref_sink nrd 0 25.0u
-xmra nrd nrd vrs vrs sg13_hv_pmos w=20u l=4u ng=2 m=1
-xmrb iref nrd vrs vrs sg13_hv_pmos w=20u l=4u ng=2 m=1
+* reference: 25.0 uA through an hv PMOS mirror on VCC, its supply current
+* metered apart (out of the IP's power)
+vref_sup vcc vrs 0
+.include $ROOT/benches/iref_src.spice
 * CLK: a sine from 0 to vlogic, squared by pa_cal's input bridge; a pulse
 * source's corners each restart the time step (failure notes)
 vclk clk 0 sin({vlogic/2} {vlogic/2} 50meg 0 0 -90)

@@ -4,7 +4,7 @@ eband_pa cal, VCC first: the logic rail comes up after VCC
 * (VCC >= 1.9 V and VDDL up), rises at 360 ns. The level shifters must hold
 * their state while VDDL is absent, and the search must start only then
 * (design review R6). Figures as bench cal; cal_cycles counts from POR_N.
-.param tramp=200n
+.param tramp=200n nrise=1 toff=0
 .param tstop={360n + 1.4u}
 .param tpor=360n
 vvcc vcc 0 pwl(0 0 {tramp} {vdd})

@@ -1,15 +1,18 @@
 # pa_core layout: pa_cell, pa_ref and the 2 x 2 block
+
+# Run from the project root (make -f layout/core.mk core-draw):
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pa_core.tcl
 
 # Device sizes (as in cells/pa_cell.sch and cells/pa_ref.sch), um
-set rb_w 0.5      ;# base ballast Rb, rppd
-set rb_l 145      ;# length of each of its b+1 legs
-set rb_b 2
-set rd_w 2        ;# damping Rd, rsil
-set rd_l 1
+set rb_w 0.5      ;# base ballast Rb, rhigh, one straight leg
+set rb_l 68
+set rb_b 0
 set cb_w 11.5     ;# base capacitor Cb, cap_cmim, square
 set cdcb_w 18.3   ;# CB rail decoupling, cap_cmim
 set cdcr_w 8      ;# replica CB rail decoupling, cap_cmim
+set rdv_w 4       ;# CB rail damping RDV, rsil
+set rdv_l 0.6
+set cdv_w 25.8    ;# its capacitor CDV, cap_cmim, square
 
 # Floor plan, um: finger pitch (two rows of Cb share it), rows, replica positions
 set nfing 12
@@ -23,8 +26,8 @@ set kit $env(PDK_ROOT)/ihp-sg13g2
 file mkdir $out
 set env(KLAYOUT_PATH) $kit/libs.tech/klayout
 exec klayout -zz -r layout/pa_devices.py -rd out=$out/pa_devices.gds \
-    -rd rb_w=${rb_w}u -rd rb_l=${rb_l}u -rd rb_b=$rb_b -rd rd_w=${rd_w}u -rd rd_l=${rd_l}u \
-    -rd cb_w=${cb_w}u -rd cdcb_w=${cdcb_w}u -rd cdcr_w=${cdcr_w}u
+    -rd rb_w=${rb_w}u -rd rb_l=${rb_l}u -rd rb_b=$rb_b -rd cb_w=${cb_w}u \
+    -rd cdcb_w=${cdcb_w}u -rd cdcr_w=${cdcr_w}u -rd rdv_w=${rdv_w}u -rd rdv_l=${rdv_l}u -rd cdv_w=${cdv_w}u
 source $out/pa_devices.tcl
 
 # Read the kit's npn13G2 and the PCells as they are
@@ -39,13 +42,17 @@ proc r {layer x1 y1 x2 y2} {
     box [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
     paint $layer
 }
-proc rm {layers x1 y1 x2 y2} {
-    box [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
-    foreach layer $layers { erase $layer }
-}
 # stack a via box from metal $a up to metal $b
 proc stack {a b x1 y1 x2 y2} {
+    lassign [list [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]] x1 y1 x2 y2
     for {set m $a} {$m < $b} {incr m} { r via$m $x1 $y1 $x2 $y2 }
+    # TopMetal1 encloses TopVia1 by 0.42 (TV1.d)
+    if {$b == 6} { r metal6 [expr {$x1-0.42}] [expr {$y1-0.42}] [expr {$x2+0.42}] [expr {$y2+0.42}] }
+}
+# substrate ties: pSD-Activ encloses the contacts (Cnt.c, Cnt.g2)
+proc ties {x1 y1 x2 y2} {
+    r psd [expr {$x1-0.2}] [expr {$y1-0.2}] [expr {$x2+0.2}] [expr {$y2+0.2}]
+    r psc $x1 $y1 $x2 $y2
 }
 proc put {cell x y} {
     box 0 0 0 0
@@ -55,12 +62,26 @@ proc pin {name layer x y} {
     box ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
 }
-# lengths of a strap, printed for pa_core's inductances
-proc strap {tree name layer x1 y1 x2 y2} {
-    r $layer $x1 $y1 $x2 $y2
-    set dx [expr {abs($x2 - $x1)}]
-    set dy [expr {abs($y2 - $y1)}]
-    puts [format "strap %-5s %-14s %-7s width %6.2f um length %7.2f um" $tree $name $layer [expr {min($dx,$dy)}] [expr {max($dx,$dy)}]]
+# a strap of the H-tree along x or y from (x, y), its centre line len long;
+# printed once with its inductance: a microstrip over the Metal1 ground plane,
+# L' = Z0/c0 with Z0 of air (Pozar, Microwave Engineering, section 3.8, microstrip
+# line), h from Metal1's top to the strap's bottom.
+array set height {metal5 3.63 metal6 4.97 metal7 9.77}
+proc strap {tree name layer w x y dir len} {
+    global height printed
+    set e [expr {$len < 0 ? -$w/2 : $w/2}]
+    if {$dir eq "x"} {
+        r $layer $x [expr {$y - $w/2}] [expr {$x + $len + $e}] [expr {$y + $w/2}]
+    } else {
+        r $layer [expr {$x - $w/2}] $y [expr {$x + $w/2}] [expr {$y + $len + $e}]
+    }
+    if {[info exists printed($tree,$name)]} return
+    set printed($tree,$name) 1
+    set u [expr {$w / $height($layer)}]
+    set z [expr {$u <= 1 ? 60*log(8/$u + $u/4) : 376.73/($u + 1.393 + 0.667*log($u + 1.444))}]
+    set l [expr {abs($len) * $z / 299.792458}]
+    puts [format "strap %-4s %-12s %-6s width %5.2f um length %6.2f um height %5.2f um: Z0 %5.1f ohm, L %5.1f pH" \
+        $tree $name $layer $w [expr {abs($len)}] $height($layer) $z $l]
 }
 proc pinbox {dev n} { lindex $::dev($dev,pins) $n }
 
@@ -106,38 +127,38 @@ proc transistors {c kind} {
     }
 }
 
-# ---- one finger's Cb and Rd at x = c; row 0 (upper) or 1 (lower) ----
+# ---- one finger's Cb at x = c; row 0 (upper) or 1 (lower) ----
 # The lower row is the upper one mirrored about the manifold line (centre ym).
-# Returns the y span of Rd's via stack onto the manifold line.
-proc ballast {c row} {
-    global cb_w rd_l ym ya_mim_bot dev
+# Cb's top plate (TopMetal1) joins brf through a via stack on the manifold
+# line, or a replica's brep through TopVia1 on the brep line above it.
+# Returns the bottom of the base lane's stack.
+proc ballast {c row kind} {
+    global cb_w ym ya_mim_bot yl_top ye1 ye2
     set s [expr {$row == 0 ? 1 : -1}]
     interp alias {} yy {} apply {{ym s y} {expr {$ym + $s * ($y - $ym)}}} $ym $s
     set mbot $ya_mim_bot
     set mtop [expr {$mbot + $cb_w}]
     put pa_cb [expr {$c - $cb_w/2}] [expr {$row == 0 ? $mbot : [yy $mtop]}]
-    # the base lane onto Cb's bottom plate (metal5)
-    stack 2 5 [expr {$c-2.55}] [yy [expr {$mtop-2.2}]] [expr {$c-1.95}] [yy [expr {$mtop-1.6}]]
-    # Cb's top plate (TopMetal1) out to a via stack and down to Rd
-    set p1 [expr {$mbot - 1.6}]
-    set p2 [expr {$mbot - 3.6}]
-    r metal6 [expr {$c-0.9}] [yy [expr {$mbot+0.5}]] [expr {$c+0.9}] [yy $p2]
-    stack 1 6 [expr {$c-0.9}] [yy $p1] [expr {$c+0.9}] [yy $p2]
-    set pins $dev(pa_rd,pins)
-    set rx [expr {$c - ([lindex $pins 0 0] + [lindex $pins 0 2])/2}]
-    set rtop [expr {$p2 - 0.3}]
-    set rbot [expr {$rtop - $rd_l - 0.66}]
-    put pa_rd $rx [expr {($row == 0 ? $rbot : [yy $rtop]) - [lindex $pins 0 1]}]
-    r metal1 [expr {$c-0.9}] [yy $p2] [expr {$c+0.9}] [yy [expr {$rtop-0.26}]]
-    # Rd's other end down onto the manifold line (metal3)
-    r metal1 [expr {$c-0.9}] [yy [expr {$rbot+0.26}]] [expr {$c+0.9}] [yy [expr {$rbot-0.9}]]
-    set a [yy [expr {$rbot-0.2}]]
-    set b [yy [expr {$rbot-0.9}]]
-    return [list [expr {min($a,$b)}] [expr {max($a,$b)}]]
+    # the base lane onto Cb's bottom plate (metal5), under the MIM edge that
+    # faces the CE row in either row, so that the lane ends there
+    set near [expr {$row == 0 ? $mtop : [yy $mbot]}]
+    stack 2 5 [expr {$c-2.55}] [expr {$near-2.2}] [expr {$c-1.95}] [expr {$near-1.6}]
+    if {$kind eq "replica"} {
+        # a replica's top plate over the manifold line to TopVia1 on brep (metal5)
+        stack 5 6 [expr {$c-0.5}] [expr {$ye2-1.0}] [expr {$c+0.5}] $ye2
+        set end [expr {$row == 0 ? $ye2 - 1.42 : $ye2 + 0.42}]
+        r metal6 [expr {$c-0.92}] [yy [expr {$mbot+0.5}]] [expr {$c+0.92}] $end
+        return [expr {$near-2.2}]
+    }
+    # a power finger's top plate down onto the manifold line (metal3)
+    r metal6 [expr {$c-0.92}] [yy [expr {$mbot+0.5}]] [expr {$c+0.92}] [yy [expr {$yl_top-1.62}]]
+    stack 3 6 [expr {$c-0.5}] [yy [expr {$yl_top-1.2}]] [expr {$c+0.5}] [yy [expr {$yl_top-0.2}]]
+    return [expr {$near-2.2}]
 }
 
 # ---- Rb at x = c: near pin on the base lane, far pin down to the DC line ----
-# Returns the far pin's x and the near pin's bottom.
+# Rb hangs under the lane, through both Cb rows. Returns the far pin's x and
+# the near pin's bottom.
 proc rb {c} {
     global yrb0 yd_top dev
     set near [pinbox pa_rb 1]
@@ -146,24 +167,30 @@ proc rb {c} {
     put pa_rb $x0 $yrb0
     set t1 [expr {$yrb0 + [lindex $near 1]}]
     set t2 [expr {$yrb0 + [lindex $near 3]}]
-    r metal1 [expr {$c-2.55}] [expr {$t1-0.15}] [expr {$c-1.95}] [expr {$t2+0.15}]
-    r via1 [expr {$c-2.5}] [expr {$t1-0.1}] [expr {$c-2.0}] [expr {$t2+0.1}]
+    r metal1 [expr {$c-2.55}] [expr {$t1-0.15}] [expr {$c-1.95}] [expr {$t2+0.05}]
+    r via1 [expr {$c-2.5}] [expr {$t1-0.1}] [expr {$c-2.0}] $t2
     set fx [expr {$x0 + ([lindex $far 0] + [lindex $far 2])/2}]
     r metal1 [expr {$fx-0.3}] [expr {$yrb0 + [lindex $far 3]}] [expr {$fx+0.3}] [expr {$yd_top-1.0}]
     return [list $fx $t1]
 }
 
 # ---- the vertical plan below the CE row (um) ----
-set ya_mim_top -8.8
+# CDV lies over the CE and CB rows down to 16.8 below the CE row; the upper
+# Cb row starts under it, TopMetal1 1.64 apart (TM1.b).
+set ya_mim_top -18.0
 set ya_mim_bot [expr {$ya_mim_top - $cb_w}]
-# manifold line: Rd stack to line, line 2.4 high
-set rd_rbot [expr {$ya_mim_bot - 3.6 - 0.3 - $rd_l - 0.66}]
-set yl_top [expr {$rd_rbot - 0.6}]
+# brep line (metal5, 0.6 with 1.0 pads at the replicas' TopVia1) under the
+# upper row, far enough that a lower replica's TopVia1 keeps TM1.b to the
+# upper row's top plates; then the manifold line 1.0 below it (less brf-brep)
+set ye2 [expr {$ya_mim_bot - 2.1}]
+set ye1 [expr {$ye2 - 0.6}]
+set yl_top [expr {$ye2 - 1.6}]
 set yl_bot [expr {$yl_top - 2.4}]
 set ym [expr {($yl_top + $yl_bot) / 2}]
-set yb_m5_bot [expr {2*$ym - $ya_mim_bot + $cb_w + 0.6}]
-set yrb0 [expr {$yb_m5_bot - 1.0 - [lindex [pinbox pa_rb 1] 3]}]
-# DC line under Rb
+# Rb's base end just under the ground plane: its pad (0.05 over the pin)
+# keeps M1.b (0.18) to the plane's bottom at -7.0
+set yrb0 [expr {-7.0 - 0.18 - 0.05 - [lindex [pinbox pa_rb 1] 3]}]
+# DC lines under Rb
 set yd_top [expr {$yrb0 + [lindex [pinbox pa_rb 0] 1] - 2.5}]
 set yd_bot [expr {$yd_top - 2.0}]
 
@@ -179,8 +206,9 @@ set dx2 [expr {$bx1 - 5.1}]
 set dx1 [expr {$dx2 - $cdcr_w}]
 # ground plane (Metal1) with substrate ties under the row
 r metal1 [expr {$dx1 - 1.0}] -7.0 $xr -4.0
-r psc [expr {$dx1 - 0.5}] -6.5 [expr {$xr - 0.5}] -4.5
+ties [expr {$dx1 - 0.5}] -6.3 [expr {$xr - 0.5}] -4.7
 set rep_x {}
+set pow_x {}
 for {set col 0} {$col < $ncol} {incr col} {
     set c [expr {$col * $pitch}]
     set f [expr {$col - 1}]
@@ -190,42 +218,39 @@ for {set col 0} {$col < $ncol} {incr col} {
     }
     set kind [expr {$f in $replica ? "replica" : "power"}]
     transistors $c $kind
-    # Cb rows alternate; Rd lands on the manifold line (brf, or brep through a notch)
-    lassign [ballast $c [expr {$f % 2}]] a b
+    # Cb rows alternate; each top plate lands on brf, or a replica's on brep
+    set ys [ballast $c [expr {$f % 2}] $kind]
     lassign [rb $c] fx t1
-    r metal2 [expr {$c-2.55}] -1.3 [expr {$c-1.95}] [expr {$t1-0.1}]
+    # the base lane, 0.3 wide, from the CE base past Rb's pad to Cb's stack
+    r metal2 [expr {$c-2.4}] -1.3 [expr {$c-2.1}] [expr {min($ys, $t1-0.1)}]
     if {$kind eq "power"} {
-        stack 1 3 [expr {$c-0.6}] $a [expr {$c+0.6}] $b
         stack 1 3 [expr {$fx-0.3}] [expr {$yd_top-0.9}] [expr {$fx+0.3}] [expr {$yd_top-0.3}]
+        lappend pow_x $fx
     } else {
-        lappend rep_x $c $fx $a $b
+        lappend rep_x $fx
     }
 }
-# manifold line brf (metal3 and metal4), brep over it (metal5)
+# manifold line brf (metal3 and metal4) to the last finger's stack; brep
+# (metal5) above it from the first replica's TopVia1 to its pin
 set x1 -1.0
 set x2 [expr {$xr + 2.5}]
-r metal3 $x1 $yl_bot $x2 $yl_top
-r metal4 $x1 $yl_bot $x2 $yl_top
-r via3 [expr {$x1+0.3}] [expr {$ym-0.3}] [expr {$x2-3.5}] [expr {$ym+0.3}]
-r metal5 [expr {$x1+2.0}] [expr {$yl_bot-0.5}] $x2 [expr {$yl_top+0.5}]
-# DC lines under Rb: brf (metal3), brep (metal4)
-r metal3 $x1 $yd_bot [expr {$x2-3.0}] $yd_top
-r metal4 [expr {$x1+2.0}] $yd_bot $x2 $yd_top
-# replicas: islands in notches of brf, up to brep
-foreach {c fx a b} $rep_x {
-    if {$a > $ym} {
-        rm {metal3 metal4 via3} [expr {$c-1.2}] [expr {$a-0.45}] [expr {$c+1.2}] [expr {$b+0.1}]
-    } else {
-        rm {metal3 metal4 via3} [expr {$c-1.2}] [expr {$a-0.1}] [expr {$c+1.2}] [expr {$b+0.45}]
-    }
-    stack 1 5 [expr {$c-0.5}] $a [expr {$c+0.5}] $b
-    rm {metal3} [expr {$fx-1.0}] [expr {$yd_top-1.3}] [expr {$fx+1.0}] [expr {$yd_top+0.1}]
-    stack 1 4 [expr {$fx-0.3}] [expr {$yd_top-0.9}] [expr {$fx+0.3}] [expr {$yd_top-0.3}]
+set xm2 [expr {$nfing * $pitch + 1.5}]
+r metal3 $x1 $yl_bot $xm2 $yl_top
+r metal4 $x1 $yl_bot $xm2 $yl_top
+r via3 [expr {$x1+0.3}] [expr {$ym-0.3}] [expr {$xm2-0.3}] [expr {$ym+0.3}]
+r metal5 [expr {([lindex $replica 0] + 1) * $pitch - 1.0}] $ye1 $x2 $ye2
+# DC lines under Rb, thin, only as far as their Rb: brf (metal3) above brep (metal4)
+r metal3 $x1 [expr {$yd_top-0.6}] [expr {[lindex $pow_x end] + 0.3}] $yd_top
+r metal4 [expr {[lindex $rep_x 0] - 0.3}] $yd_bot $x2 [expr {$yd_bot+0.6}]
+# replicas' Rb past the brf DC line down to brep's
+foreach fx $rep_x {
+    r metal1 [expr {$fx-0.3}] [expr {$yd_top-1.0}] [expr {$fx+0.3}] [expr {$yd_bot-0.1}]
+    stack 1 4 [expr {$fx-0.3}] $yd_bot [expr {$fx+0.3}] [expr {$yd_bot+0.6}]
 }
 # join the manifold and DC lines: brf at the left end, brep at the right end
-r metal3 $x1 $yd_bot [expr {$x1+2.0}] $yl_top
-r metal5 [expr {$x2-2.0}] $yd_bot $x2 $yl_bot
-r via4 [expr {$x2-2.0}] [expr {$yd_bot+0.2}] $x2 [expr {$yd_top-0.2}]
+r metal3 $x1 [expr {$yd_top-0.6}] [expr {$x1+0.6}] $yl_top
+r metal5 [expr {$x2-0.6}] $yd_bot $x2 $ye2
+r via4 [expr {$x2-0.6}] $yd_bot $x2 [expr {$yd_bot+0.6}]
 # CB rails (metal3): vcb 2.4-3.8, vcbr 4.6-5.4; replica collectors crep (metal3)
 set last [expr {$nfing * $pitch}]
 set rlast [expr {([lindex $replica end] + 1) * $pitch}]
@@ -240,18 +265,56 @@ r metal6 [expr {$bx2 - 1.0}] 2.2 -1.6 4.0
 stack 3 6 -3.4 2.2 -1.6 4.0
 stack 1 5 [expr {$bx1 + 1.0}] -6.8 [expr {$bx2 - 1.0}] -4.2
 # CDCR: top plate to vcbr between CDCR and CDCB
-set sx [expr {$bx1 - 2.25}]
+set sx [expr {$bx1 - 2.75}]
 put pa_cdcr $dx1 -6.0
 r metal6 [expr {$dx2 - 3.0}] 1.0 [expr {$dx2 - 1.0}] 6.1
 r metal6 [expr {$dx2 - 3.0}] 4.2 [expr {$sx + 0.9}] 6.1
 stack 3 6 [expr {$sx - 0.9}] 4.2 [expr {$sx + 0.9}] 6.1
 stack 1 5 [expr {$dx1 + 0.5}] -6.5 [expr {$dx2 - 0.5}] -4.2
+# CDV over the CE and CB rows at the vcb tap (between fingers 5 and 6), its
+# bottom plate on the ground plane through stacks beside and on the emitters;
+# TopMetal1 keeps TM1.b to the cout stacks above
+set xmid [expr {6.5 * $pitch}]
+set vx1 [expr {$xmid - $cdv_w/2}]
+set vx2 [expr {$xmid + $cdv_w/2}]
+set vy2 9.6
+set vy1 [expr {$vy2 - $cdv_w}]
+put pa_cdv $vx1 $vy1
+for {set col 1} {$col < $ncol - 1} {incr col} {
+    set c [expr {$col * $pitch}]
+    if {$c - 0.825 > $vx1 && $c + 0.825 < $vx2} {
+        stack 2 5 [expr {$c-0.825}] -6.7 [expr {$c+0.825}] -4.2
+    }
+    # not between fingers 5 and 6, where vcb comes down
+    if {$c + 1.2 > $vx1 && $c + 4.4 < $vx2 && abs($c + 3.6 - $xmid) > 1.0} {
+        stack 1 5 [expr {$c+1.2}] -6.7 [expr {$c+4.4}] -4.2
+    }
+}
+# RDV under CDV below the ground plane, centred between the Rb of fingers
+# 5 and 6; vcb comes down to it on metal4
+set pins $dev(pa_rdv,pins)
+set rx [expr {$xmid - 2.25 - ([lindex $dev(pa_rdv,bbox) 0] + [lindex $dev(pa_rdv,bbox) 2])/2}]
+set ry [expr {-7.9 - [lindex $pins 1 3]}]
+put pa_rdv $rx $ry
+set qtop [expr {$ry + [lindex $pins 1 3]}]
+set qbot [expr {$ry + [lindex $pins 0 1]}]
+set qx1 [expr {$xmid - 2.4}]
+set qx2 $xmid
+stack 1 4 $qx1 [expr {$qtop-0.05}] $qx2 [expr {$qtop+0.45}]
+r metal4 $qx1 [expr {$qtop-0.05}] $qx2 3.6
+r via3 [expr {$xmid-0.9}] 2.6 [expr {$xmid-0.3}] 3.6
+# dv: metal4 under CDV to a stack beyond its bottom plate, TopMetal1 back onto its top plate
+stack 1 4 $qx1 [expr {$qbot-0.45}] $qx2 [expr {$qbot+0.05}]
+set dvx [expr {$vx1 - 2.8}]
+r metal4 $dvx [expr {$qbot-0.85}] $qx2 [expr {$qbot+0.05}]
+stack 4 6 $dvx [expr {$qbot-1.05}] [expr {$dvx+1.6}] [expr {$qbot+0.35}]
+r metal6 [expr {$dvx+1.6}] [expr {$qbot-1.47}] [expr {$vx1+0.7}] [expr {$qbot+0.77}]
 # ports, labelled on metal
 set mid [expr {($ncol - 1) * $pitch / 2.0}]
 pin brf metal3 $mid [expr {$yl_bot + 0.4}]
-pin brep metal5 [expr {$x2 - 1.0}] $ym
+pin brep metal5 [expr {$x2 - 0.3}] [expr {($ye1 + $ye2)/2}]
 pin vcb metal3 $mid 3.1
-pin vcbr metal3 [expr {$dx2 + 1.5}] 5.0
+pin vcbr metal3 [expr {([lindex $replica 0] + 1)*$pitch - 3.0}] 5.0
 pin cout metal6 $mid [expr {$ycb+8.0}]
 pin crep metal3 [expr {$mid + $pitch/2}] [expr {$ycb+2.8}]
 pin vss metal1 $mid -6.8
@@ -264,21 +327,20 @@ puts [format "pa_cell: %.1f x %.1f um, finger pitch %.2f um" [expr {[lindex $seg
 load pa_ref
 put npn13G2 0 0
 r metal1 -7.0 -7.0 7.0 -4.0
-r psc -6.5 -6.5 6.5 -4.5
+ties -6.3 -6.3 6.3 -4.7
 r metal2 -0.925 -6.8 0.925 -0.785
 r via1 -0.825 -6.7 0.825 -4.2
 # collector up to qc (metal2)
 r metal1 -0.45 1.01 0.45 1.6
 r via1 -0.45 1.2 0.45 1.55
 r metal2 -0.45 1.2 0.45 5.0
-# base out to its lane; Cb, Rd and Rb as a finger's
+# base out to its lane; Cb and Rb as a finger's
 r metal1 -2.6 -1.26 -0.975 -1.02
 r metal1 -2.6 -1.35 -1.9 -0.93
 r via1 -2.55 -1.3 -1.95 -0.98
-lassign [ballast 0 0] a b
+set ys [ballast 0 0 power]
 lassign [rb 0] fx t1
-r metal2 -2.55 -1.3 -1.95 [expr {$t1-0.1}]
-stack 1 3 -0.6 $a 0.6 $b
+r metal2 -2.4 -1.3 -2.1 [expr {min($ys, $t1-0.1)}]
 stack 1 3 [expr {$fx-0.3}] [expr {$yd_top-0.9}] [expr {$fx+0.3}] [expr {$yd_top-0.3}]
 # qb: manifold line, DC line and their join (metal3)
 r metal3 -1.0 $yl_bot 4.5 $yl_top
@@ -291,3 +353,60 @@ select top cell
 set ref_box [box values]
 gds write $out/pa_ref.gds
 puts [format "pa_ref: %.1f x %.1f um" [expr {[lindex $ref_box 2]-[lindex $ref_box 0]}] [expr {[lindex $ref_box 3]-[lindex $ref_box 1]}]]
+
+# ============================ pa_core ============================
+# Four segments in 2 x 2: the bottom pair as drawn, the top pair mirrored
+# up-down, so that the CE rows face the centre line; the right pair mirrored
+# left-right, so that the dummy ends face the centre column, where Qref sits
+# in line with the lower CE row. H-trees: cout on TopMetal1 and vcb on Metal5
+# along the centre line, then to each segment's tap (between fingers 5 and 6);
+# brf on TopMetal2 up and down the centre column, then along each pair's
+# manifold line. This block is the straps' floor plan; it is not checked.
+load pa_core
+set gap_x 20.0
+set gap_y 10.0
+set sx2 [lindex $seg_box 2]
+set top_y [lindex $seg_box 3]
+set xmid [expr {6.5 * $pitch}]
+set txl [expr {-$gap_x/2 - $sx2}]
+set tyb [expr {-$gap_y/2 - $top_y}]
+foreach {tx ty orient} [list $txl $tyb 0 [expr {-$txl}] $tyb h $txl [expr {-$tyb}] v [expr {-$txl}] [expr {-$tyb}] 180] {
+    box 0 0 0 0
+    getcell pa_cell $orient child 0 0 parent ${tx}um ${ty}um
+}
+box 0 0 0 0
+getcell pa_ref child 0 0 parent 0um ${tyb}um
+# tap positions: x of a pair's taps, y of each tree's line in the lower pair
+set xt [expr {-($txl + $xmid)}]
+set y_cout [expr {$tyb + $ycb + 7.8}]
+set y_vcb [expr {$tyb + 3.1}]
+set y_brf [expr {$tyb + $ym}]
+set w_cout 10.0
+set w_brf 10.0
+set w_vcb 6.0
+foreach s {-1 1} {
+    # cout: centre to pair along the centre line, pair to each segment
+    strap cout centre-pair metal6 $w_cout 0 0 x [expr {$s*$xt}]
+    strap vcb centre-pair metal5 $w_vcb 0 0 x [expr {$s*$xt}]
+    strap brf centre-pair metal7 $w_brf 0 0 y [expr {$s*$y_brf}]
+    foreach t {-1 1} {
+        strap cout pair-segment metal6 $w_cout [expr {$s*$xt}] 0 y [expr {$t*$y_cout}]
+        strap vcb pair-segment metal5 $w_vcb [expr {$s*$xt}] 0 y [expr {$t*$y_vcb}]
+        # brf: along each pair's manifold line
+        strap brf pair-segment metal7 $w_brf 0 [expr {$s*$y_brf}] x [expr {$t*$xt}]
+    }
+}
+# each finger's emitter strap (Metal2) to its via stack on the plane: the
+# partial self-inductance of a straight bar, L = 0.2 l (ln(2l/(w+t)) + 0.5
+# + 0.2235 (w+t)/l) pH, l in um (Grover, Inductance Calculations, the straight
+# bar of rectangular cross section); l from the emitter's centre to its vias' centre
+set l 5.45
+set wt [expr {1.85 + 0.49}]
+set le [expr {0.2 * $l * (log(2*$l/$wt) + 0.5 + 0.2235*$wt/$l)}]
+puts [format "emitter strap metal2 width 1.85 um length %.2f um: L %.2f pH a finger, %.2f pH for 12 in parallel" $l $le [expr {$le/12}]]
+select top cell
+set core_box [box values]
+gds write $out/pa_core.gds
+puts [format "pa_core: %.1f x %.1f um" [expr {[lindex $core_box 2]-[lindex $core_box 0]}] [expr {[lindex $core_box 3]-[lindex $core_box 1]}]]
+puts "LAYOUT DONE"
+quit -noprompt

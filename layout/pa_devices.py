@@ -1,9 +1,10 @@
-# pa_core devices: the kit's PCells for the ballast and decoupling
-# Run as: klayout -zz -r layout/pa_devices.py -rd out=GDS -rd rb_l=145u ...
+# pa_core devices: the kit's PCells for the ballast, decoupling and damping
+
+# Run as: klayout -zz -r layout/pa_devices.py -rd out=GDS -rd rb_l=68u ...
 import pya
 
 # Read the sizes handed over by layout/pa_core.tcl
-sizes = {key: globals()[key] for key in ("rb_w", "rb_l", "rb_b", "rd_w", "rd_l", "cb_w", "cdcb_w", "cdcr_w")}
+sizes = {key: globals()[key] for key in ("rb_w", "rb_l", "rb_b", "cb_w", "cdcb_w", "cdcr_w", "rdv_w", "rdv_l", "cdv_w")}
 lib = pya.Library.library_by_name("SG13_dev")
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -18,14 +19,15 @@ def device(name, pcell, params):
     cell.flatten(True)
     return cell
 
-device("pa_rb", "rppd", {"w": sizes["rb_w"], "l": sizes["rb_l"], "b": sizes["rb_b"]})
-device("pa_rd", "rsil", {"w": sizes["rd_w"], "l": sizes["rd_l"]})
+device("pa_rb", "rhigh", {"w": sizes["rb_w"], "l": sizes["rb_l"], "b": sizes["rb_b"]})
 device("pa_cb", "cmim", {"w": sizes["cb_w"], "l": sizes["cb_w"]})
 device("pa_cdcb", "cmim", {"w": sizes["cdcb_w"], "l": sizes["cdcb_w"]})
 device("pa_cdcr", "cmim", {"w": sizes["cdcr_w"], "l": sizes["cdcr_w"]})
+device("pa_rdv", "rsil", {"w": sizes["rdv_w"], "l": sizes["rdv_l"]})
+device("pa_cdv", "cmim", {"w": sizes["cdv_w"], "l": sizes["cdv_w"]})
 
 # Keep only the named cells, no PCell variants
-names = {"pa_rb", "pa_rd", "pa_cb", "pa_cdcb", "pa_cdcr"}
+names = {"pa_rb", "pa_cb", "pa_cdcb", "pa_cdcr", "pa_rdv", "pa_cdv"}
 for index in [cell.cell_index() for cell in layout.each_cell() if cell.name not in names]:
     layout.delete_cell(index)
 layout.write(out)

@@ -6,9 +6,11 @@
 #      low impedance, and put the probe there:
 #          append circuit [loop::probe FROM TO]
 #      FROM is the driving side (upstream), TO the driven side (downstream);
-#      the probe is a zero-volt source from TO to FROM and a current source
-#      into TO, both with AC magnitude 0. Inside a subcircuit, place the two
-#      lines in its body and give the instance path with -path.
+#      the probe is a zero-volt source from TO to FROM, a current source
+#      into TO, both with AC magnitude 0, and two unity VCVS that copy FROM
+#      and TO onto nodes of its own (loopfrom, loopto), so that a port of a
+#      subcircuit can be either side. Inside a subcircuit, place the lines
+#      in its body and give the instance path with -path.
 #   2. set r [loop::measure CIRCUIT ?options?]
 #      CIRCUIT is an ngspice circuit: models, subcircuits, sources, and no
 #      .control, .end or analysis. Options:
@@ -26,8 +28,10 @@
 #        gm_db    gain margin: -|T| in dB where the unwrapped phase first
 #                 reaches -180 after fc (Inf when it never does)
 #        data     the list {f re(T) im(T)} over the sweep
-#      Any ngspice error, missing output, or a |T| that never crosses 1 is
-#      an error, never a number.
+#      Any ngspice error, missing output, a |T| that never crosses 1, or a
+#      phase near 180 deg at the lowest frequency (positive feedback) is an
+#      error, never a number. A loop whose |T| crosses 1 more than once is
+#      judged at its first crossing only.
 #
 # Method (Tian, Kolokoltsov and Cao's probe; Middlebrook's general feedback
 # theorem). Run 1 injects a voltage in series (the zero-volt source, AC 1):
@@ -47,11 +51,13 @@ namespace eval loop {
 }
 
 # loop::probe FROM TO
-# The two probe lines for a loop broken between FROM (driving) and TO.
+# The probe's lines for a loop broken between FROM (driving) and TO. One
+# probe a circuit; its node names loopfrom and loopto must be free.
 proc loop::probe {from to} {
     variable PROBE_V
     variable PROBE_I
-    return "$PROBE_V $to $from dc 0 ac 0\n$PROBE_I 0 $to dc 0 ac 0\n"
+    return "$PROBE_V $to $from dc 0 ac 0\n$PROBE_I 0 $to dc 0 ac 0
+eloopfrom loopfrom 0 $from 0 1\neloopto loopto 0 $to 0 1\n"
 }
 
 # Default scratch folder.
@@ -90,8 +96,8 @@ proc loop::measure {circuit args} {
     set vs "v.$pre$PROBE_V"
     set is "i.$pre$PROBE_I"
     if {$pre eq ""} { set vs $PROBE_V; set is $PROBE_I }
-    set nfrom "v($pre[loop::from_of $circuit])"
-    set nto "v($pre[loop::to_of $circuit])"
+    set nfrom "v(${pre}loopfrom)"
+    set nto "v(${pre}loopto)"
     set ac "ac dec ${-ppd} ${-start} ${-stop}"
 
     set text "loop gain by Tian's method (${-name})
@@ -136,18 +142,6 @@ echo loop_done
         error "loop::measure: $deck did not finish (see $log)"
     }
     return [loop::margins [loop::read $data]]
-}
-
-# The probe's nodes, read back from its line in the circuit.
-proc loop::from_of {circuit} {
-    variable PROBE_V
-    regexp -nocase -line "^\\s*$PROBE_V\\s+(\\S+)\\s+(\\S+)" $circuit -> to from
-    return $from
-}
-proc loop::to_of {circuit} {
-    variable PROBE_V
-    regexp -nocase -line "^\\s*$PROBE_V\\s+(\\S+)\\s+(\\S+)" $circuit -> to from
-    return $to
 }
 
 # loop::read FILE: the wrdata form "frequency tre tim" into {f re im} records.

@@ -222,3 +222,33 @@ proc sparam::mu_min {data f1 f2 {minpoints 400}} {
     }
     tcl::mathfunc::min {*}$m
 }
+
+# sparam::mu_local_min DATA F1 F2 ?MINPOINTS?
+# The least local minimum of mu over F1 <= f <= F2: a point whose mu is
+# below both neighbours (a flat bottom counts once). Where mu falls
+# monotonically towards a band edge, that edge is no local minimum: at the
+# low edge mu reads 1/|S22| whatever the design does. An error if mu has no
+# local minimum in the band.
+proc sparam::mu_local_min {data f1 f2 {minpoints 400}} {
+    set m {}
+    foreach pair [mu [band $data $f1 $f2 $minpoints sparam::mu_local_min]] {
+        lappend m [lindex $pair 1]
+    }
+    set least {}
+    set n [llength $m]
+    for {set i 1} {$i < $n - 1} {incr i} {
+        set v [lindex $m $i]
+        # step over a flat bottom to the next differing value
+        set j $i
+        while {$j < $n - 1 && [lindex $m [expr {$j + 1}]] == $v} { incr j }
+        if {$j >= $n - 1} break
+        if {[lindex $m [expr {$i - 1}]] > $v && [lindex $m [expr {$j + 1}]] > $v} {
+            if {$least eq {} || $v < $least} { set least $v }
+        }
+        set i $j
+    }
+    if {$least eq {}} {
+        error "sparam::mu_local_min: mu has no local minimum from $f1 to $f2 Hz"
+    }
+    return $least
+}

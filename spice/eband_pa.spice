@@ -20,7 +20,7 @@
 .include pa_core.spice
 .include match_in.spice
 .include match_out.spice
-.subckt eband_pa rfin rfout vcc vccpa vddl vss iref clk por_n done cal_err l_cbb=8p l_emit=1p
+.subckt eband_pa rfin rfout vcc vccpa vddl vss iref clk por_n done cal_err l_cbb=8p l_emit=0.25p
 * L_cbb: cb_bias's AC ground to the core's CB rail centre, a 20 um
 * TopMetal1 strap 40 um wide over the ground plane at 0.4 pH/um. L_emit is
 * passed to pa_core. Both are parameters so that a bench can sweep them.

@@ -1,61 +1,56 @@
-* pa_core: the drawn core's four segments and Qref, joined by the estimated
-* manifold inductances (hand-written level above the leaves pa_cell, pa_ref).
-* Second review, case 1: a 44-finger row cannot share one ideal base and one
-* ideal collector node. One row of 44 fingers at a 5 um pitch would be about
-* 230 um long, and from a centre feed its outer fingers would sit 36 pH
-* further out than its inner ones. Run as a row (feed to inner segment 12 pH,
-* inner to outer 24 pH), the core's MAG at 73 GHz fell from 19 to 7 dB and
-* its K rose to 11.7 (runs recorded in the failure notes). So the core is four
-* segments of 12 fingers (10 power and two replica, about 70 um each) in a
-* 2 x 2 block, each segment reached from the centre by the same path, an
-* H-tree on each manifold:
-*   LT1 = 35 um * 0.4 pH/um = 14 pH, centre to each pair of segments;
-*   LT2 = 25 um * 0.4 pH/um = 10 pH, pair to each segment's centre tap;
-*   0.4 pH/um: a 10 um wide line 3-5 um over the ground plane (TopMetal1
-*   over Metal1).
-* Every finger then sees the same drive; the tree's series inductance joins
-* the matching networks. The same tree carries the base manifold (brf), the
-* collector manifold (cout) and the CB base rail (vcb). Qref (pa_ref) sits at
-* the centre of the block.
-* L_emit = 1 pH a segment (0.25 pH for the core): each finger's emitter sits
-*   on the Metal1 ground plane through its own contact stack, about 10 pH a
-*   finger (a 4 um stack at 2.5 pH/um), 11 in parallel. With 5 pH a segment
-*   the core's MSG fell from 19 to 11 dB, so the finger's ground is the
-*   layout's first care; an estimate to be replaced by an EM run of the
-*   drawn core.
+* pa_core: the power core
+*
+* Four drawn segments (pa_cell) and Qref (pa_ref) in a 2 x 2 block, joined
+* by H-trees on the base manifold (brf), the collector manifold (cout) and
+* the CB rail (vcb), so that every finger sees the same path (a single row
+* of 44 fingers fed from its centre lost 12 dB of MAG: failure notes).
+* The straps are those that layout/pa_core.tcl draws and prints; each
+* inductance is L' = Z0/c0 with the air Z0 of a microstrip over the Metal1
+* ground plane (Pozar, Microwave Engineering, section 3.8):
+*   tree  layer      centre to pair             pair to segment
+*   brf   TopMetal2  10 um x 59.2 um, 24.6 pH   10 um x 62.9 um, 26.2 pH
+*   cout  TopMetal1  10 um x 62.9 um, 18.7 pH   10 um x 9.0 um,  2.7 pH
+*   vcb   Metal5      6 um x 62.9 um, 20.8 pH    6 um x 21.7 um, 7.2 pH
+* The mutual inductance between the trees and the plane's own return are
+* left out: no EM run of the block exists.
+* L_emit = 0.25 pH a segment: each finger's emitter reaches the plane
+* through its own stack, 2.3 pH a finger by Grover's straight-bar formula
+* (Inductance Calculations), 0.19 pH for twelve in parallel without their
+* mutual inductance; a third more stands for that and the plane's return.
 * The replica's lines (brep, its bases; vcbr, its CB rail; crep, its
 * collectors) carry DC only and join the four segments directly.
-* Ports: brf (manifold centre), brep (replica bases), vcb (CB base rail
-* centre), vcbr (replica CB rail), cout (collector manifold centre), crep
-* (replica collectors), qb qc (Qref), vss.
+* Ports: brf (manifold centre), brep (replica bases), vcb (CB rail centre),
+* vcbr (replica CB rail), cout (collector manifold centre), crep (replica
+* collectors), qb qc (Qref), vss.
 .subckt pa_core brf brep vcb vcbr cout crep qb qc vss
-.param lt1=14p lt2=10p lemit=1p
+.param lb1t=24.6p lb2t=26.2p lc1t=18.7p lc2t=2.7p lv1t=20.8p lv2t=7.2p lemit=0.25p
 * base manifold
-lb12 brf b12 {lt1}
-lb34 brf b34 {lt1}
-lb1 b12 b1 {lt2}
-lb2 b12 b2 {lt2}
-lb3 b34 b3 {lt2}
-lb4 b34 b4 {lt2}
+lb12 brf b12 {lb1t}
+lb34 brf b34 {lb1t}
+lb1 b12 b1 {lb2t}
+lb2 b12 b2 {lb2t}
+lb3 b34 b3 {lb2t}
+lb4 b34 b4 {lb2t}
 * collector manifold
-lc12 cout c12 {lt1}
-lc34 cout c34 {lt1}
-lc1 c12 c1 {lt2}
-lc2 c12 c2 {lt2}
-lc3 c34 c3 {lt2}
-lc4 c34 c4 {lt2}
-* CB base rail
-lv12 vcb v12 {lt1}
-lv34 vcb v34 {lt1}
-lv1 v12 v1 {lt2}
-lv2 v12 v2 {lt2}
-lv3 v34 v3 {lt2}
-lv4 v34 v4 {lt2}
-* each segment's emitter return (L_emit)
+lc12 cout c12 {lc1t}
+lc34 cout c34 {lc1t}
+lc1 c12 c1 {lc2t}
+lc2 c12 c2 {lc2t}
+lc3 c34 c3 {lc2t}
+lc4 c34 c4 {lc2t}
+* CB rail
+lv12 vcb v12 {lv1t}
+lv34 vcb v34 {lv1t}
+lv1 v12 v1 {lv2t}
+lv2 v12 v2 {lv2t}
+lv3 v34 v3 {lv2t}
+lv4 v34 v4 {lv2t}
+* each segment's emitter return
 le1 e1 vss {lemit}
 le2 e2 vss {lemit}
 le3 e3 vss {lemit}
 le4 e4 vss {lemit}
+* segments and Qref
 xs1 b1 brep v1 vcbr c1 crep e1 pa_cell
 xs2 b2 brep v2 vcbr c2 crep e2 pa_cell
 xs3 b3 brep v3 vcbr c3 crep e3 pa_cell

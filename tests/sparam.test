@@ -140,6 +140,42 @@ test sparam-3.4 {mu_min finds the unstable point among stable ones} -body {
          [near [sparam::mu_min $d 1e9 149.9e9 10] [expr {10/9.0}] 1e-14]
 } -result {1 1}
 
+# ---- 3b. Local minima of mu: an attenuator with mu(f) = 1/a(f)^2 ----
+# mu(f) = 1.5 - 0.6 exp(-f/5) - 0.4 exp(-((f-30)/3)^2) - 0.2 exp(-((f-120)/5)^2),
+# f in GHz: it falls to 1.0088 at the 1 GHz edge (no local minimum there),
+# and dips to 1.098513 near 30 GHz and to 1.3 at 120 GHz (0.1 GHz grid).
+proc mu_shape {f} {
+    set g [expr {$f/1e9}]
+    expr {1.5 - 0.6*exp(-$g/5.0) - 0.4*exp(-pow(($g-30)/3.0, 2)) - 0.2*exp(-pow(($g-120)/5.0, 2))}
+}
+set dips [sweep 1000000000 200000000000 100000000 {
+    set a [expr {1.0/sqrt([mu_shape $f])}]
+    return [list {0 0} [list $a 0] [list $a 0] {0 0}]
+}]
+set dips_data [sparam::read [write_sp dips.txt $dips]]
+
+test sparam-3.5 {mu_local_min: the 30 GHz dip, not the falling 1 GHz edge} -body {
+    list [near [sparam::mu_local_min $dips_data 2e9 200e9] 1.098512748694 1e-9] \
+         [near [sparam::mu_min $dips_data 1e9 200e9] 1.008761548153211 1e-9]
+} -result {1 1}
+
+test sparam-3.6 {mu_local_min above the 30 GHz dip finds the 120 GHz one} -body {
+    near [sparam::mu_local_min $dips_data 40e9 200e9] 1.3 1e-9
+} -result 1
+
+test sparam-3.7 {mu_local_min: a flat bottom counts once} -body {
+    set recs {}
+    foreach {f m} {2e9 1.5 3e9 1.2 4e9 1.1 5e9 1.1 6e9 1.1 7e9 1.3} {
+        set amp [expr {1.0/sqrt($m)}]
+        lappend recs [list $f {0 0} [list $amp 0] [list $amp 0] {0 0}]
+    }
+    near [sparam::mu_local_min [sparam::read [write_sp flat.txt $recs]] 2e9 7e9 6] 1.1 1e-12
+} -result 1
+
+test sparam-3.8 {mu_local_min: monotonic mu has none, and says so} -body {
+    sparam::mu_local_min $atten_data 2e9 200e9
+} -returnCodes error -match glob -result {*no local minimum*}
+
 # ---- 4. Interpolation: |S21| = 1 (0 dB) at 70 GHz, 10 (20 dB) at 80 GHz ----
 set interp_data [sparam::read [write_sp interp.txt {
     {70e9 {0 0} {1 0} {0.01 0} {0 0}}

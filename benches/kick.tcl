@@ -1,0 +1,56 @@
+#!/usr/bin/env tclsh
+# kick bench
+#
+# Odd modes under drive: a seeded kick into one finger, and how far the
+# largest tone away from the carrier's harmonics decays. Mu sees only the
+# ports' even mode; fingers or segments against each other never reach
+# RFOUT, and a symmetric netlist stays in step until round-off seeds a mode
+# about 20 ns into a run.
+#  1. the calibration transient of bench cal gives the code;
+#  2. two transients of 15 ns from the operating point at that code, RF
+#     idle and 73 GHz at +4 dBm available from 50 ohm; each puts 10 fC into
+#     the cascode midpoint of finger 0 of segment 1 at 1 ns;
+#  3. the largest tone from 5 to 200 GHz, 3 GHz clear of 73 and 146 GHz,
+#     at that midpoint in 3-6 ns and in 12-15 ns (scripts/tone.tcl).
+# Large-signal setting: gear, 0.2 ps step, reltol 1e-4 (tool notes).
+# Prints kick_decay_db (the lesser of the two runs' decays, dB) and, for
+# the record, each run's tone and decay.
+set root [pwd]
+source [file join $root scripts bench.tcl]
+source [file join $root scripts tone.tcl]
+bench::init kick
+
+lassign [bench::calibrate] code iqf
+
+# +4 dBm available: Vs = sqrt(8 R P) = 1.002 V peak into 50 ohm
+set least Inf
+foreach {name vs} {idle 0 drive 1.0023} {
+    set data [file join $bench::dir $name.txt]
+    set deck "[bench::held_deck "kick: seeded kick, $name" $code]
+vrf rfsrc 0 sin(0 $vs 73e9)
+rsrc rfsrc rfin 50
+rload rfout 0 50
+* 10 fC: 1 mA for 10 ps into the midpoint
+ikick 0 xdut.xcore.xs1.x0 pulse(0 1m 1n 1p 1p 9p 1)
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(xdut.xcore.xs1.x0)
+tran 1p 15n 0 0.2p
+linearize v(xdut.xcore.xs1.x0)
+set wr_singlescale
+set wr_vecnames
+wrdata $data v(xdut.xcore.xs1.x0)
+.endc
+.end"
+    bench::ngspice $name $deck
+    set d [tone::read $data]
+    lassign [tone::largest $d 3e-9 6e-9 73e9 5e9 200e9 3e9] f1 a1
+    lassign [tone::largest $d 12e-9 15e-9 73e9 5e9 200e9 3e9] f2 a2
+    if {$a2 <= 0} { error "kick: no tone at all in 12-15 ns ($name)" }
+    set decay [expr {20*log10($a1/$a2)}]
+    puts [format "* %s: %.2f GHz %.3g V at 3-6 ns, %.2f GHz %.3g V at 12-15 ns" $name [expr {$f1/1e9}] $a1 [expr {$f2/1e9}] $a2]
+    puts [format "kick_%s_db = %.2f" $name $decay]
+    set least [expr {min($least, $decay)}]
+}
+puts [format "kick_decay_db = %.2f" $least]

@@ -1,0 +1,119 @@
+# Command-bench helpers
+#
+# What the command benches (sp, kick, loop) share: the run folder and the
+# sign-off's header and netlist, one ngspice run a deck, the printed
+# figures, the calibration transient and the deck of the amplifier at a
+# held code. `source` it from the project's root; everything lives in
+# namespace bench. Any simulation error or missing figure is an error.
+
+namespace eval bench {
+    variable root [pwd]
+    variable who bench
+}
+
+# Read a variable that the sign-off sets; without it the bench can't run.
+proc bench::need {name} {
+    variable who
+    if {![info exists ::env($name)]} { error "$who: $name is not set (run through signoff)" }
+    return $::env($name)
+}
+
+# Set who (for messages), and dir, header and netlist from the sign-off.
+proc bench::init {name} {
+    variable who $name
+    variable dir [need SIGNOFF_DIR]
+    variable header [need SIGNOFF_HEADER]
+    variable netlist [need SIGNOFF_NETLIST]
+}
+
+# Run one deck in the run folder and return its output. ngspice's exit
+# status, its error lines and a failed measure each end the bench.
+proc bench::ngspice {name text} {
+    variable dir
+    variable who
+    set deck [file join $dir $name.sp]
+    set f [open $deck w]; puts $f $text; close $f
+    set failed [catch {exec ngspice -b $deck 2>@1} out]
+    set f [open [file join $dir $name.log] w]; puts $f $out; close $f
+    if {$failed} {
+        error "$who: ngspice failed on $name.sp: [string range $out end-600 end]"
+    }
+    foreach line [split $out \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed!} $line]} {
+            error "$who: $name.sp: $line"
+        }
+    }
+    return $out
+}
+
+# The number printed as `name = number` in a run's output.
+proc bench::value {out name} {
+    variable who
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $out -> v] || ![string is double -strict $v]} {
+        error "$who: no value of $name"
+    }
+    return $v
+}
+
+# Inline each .include of a deck, filling in $ROOT as the sign-off does in
+# a deck and in the project files it includes.
+proc bench::expand {text base} {
+    variable root
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.include\s+"?([^"\s]+)"?} $line -> name]} {
+            set name [string map [list {$ROOT} $root] $name]
+            if {[file pathtype $name] ne "absolute"} { set name [file join $base $name] }
+            set f [open $name]; set inner [read $f]; close $f
+            lappend lines "* from $name" [expand $inner [file dirname $name]]
+        } else {
+            lappend lines [string map [list {$ROOT} $root] $line]
+        }
+    }
+    return [join $lines \n]
+}
+
+# Run the calibration transient of bench cal; return {code iq_final}.
+proc bench::calibrate {} {
+    variable root
+    variable header
+    variable netlist
+    variable who
+    set f [open [file join $root benches cal.sp]]; set cal [read $f]; close $f
+    set cal [expand [join [lrange [split $cal \n] 1 end] \n] [file join $root benches]]
+    set out [ngspice cal "eband_pa $who: calibration transient\n.include \"$header\"\n.include \"$netlist\"\n$cal"]
+    set code [expr {int(round([value $out cal_code]))}]
+    if {[value $out cal_err_flag] > 0.5} { puts stderr "$who: note: CAL_ERR is high at code $code" }
+    return [list $code [value $out iqf]]
+}
+
+# The amplifier at a held code, supplies at the corner's vdd, IREF through
+# the bench's mirror, the ports rfin and rfout left to the caller; params
+# are the top's parameters (L_cbb, L_emit); done 1 is run mode, 0 search.
+proc bench::held_deck {title code {params ""} {done 1}} {
+    return "eband_pa $title\n[held_circuit $code $params $done]"
+}
+
+# The same without its title line; a bench that breaks a loop inside the
+# top level or a cell passes its own copy of that text as top or cells.
+proc bench::held_circuit {code {params ""} {done 1} {top ""} {cells ""}} {
+    variable root
+    variable header
+    variable netlist
+    if {$top eq ""} { set top ".include $root/spice/eband_pa.spice" }
+    if {$cells eq ""} { set cells ".include \"$netlist\"" }
+    return ".include \"$header\"
+$cells
+.param held_b4=[expr {($code>>4)&1}] held_b3=[expr {($code>>3)&1}] held_b2=[expr {($code>>2)&1}] held_b1=[expr {($code>>1)&1}] held_b0=[expr {$code&1}]
+.param held_done=$done
+.include $root/spice/pa_cal_held.spice
+$top
+vvcc vcc 0 {vdd}
+vvccpa vccpa 0 {vdd}
+vvddl vddl 0 {vlogic}
+vrs vrs 0 {vdd}
+.include $root/benches/iref_src.spice
+vclk clk 0 0
+vpor por_n 0 {vlogic}
+xdut rfin rfout vcc vccpa vddl 0 iref clk por_n done cal_err eband_pa $params"
+}

@@ -1,0 +1,83 @@
+# Tone measurement
+#
+# The largest tone of a sampled waveform away from a carrier's harmonics,
+# for the kick bench: a Hann-windowed discrete Fourier transform on a
+# uniform time grid. `source` it; everything lives in namespace tone.
+#
+# Data: a list of {t v} pairs at a uniform step, as ngspice writes after
+# `linearize` with `set wr_singlescale`: wrdata FILE v(node) gives a header
+# line and two columns.
+
+namespace eval tone {}
+
+# Read a two-column wrdata file; an error on any other form.
+proc tone::read {file} {
+    set fd [open $file r]
+    set lines [split [string trim [::read $fd]] \n]
+    close $fd
+    set data {}
+    foreach line [lrange $lines 1 end] {
+        set f [regexp -all -inline {\S+} $line]
+        if {[llength $f] != 2 || ![string is double -strict [lindex $f 0]] || ![string is double -strict [lindex $f 1]]} {
+            error "tone::read: $file: not two numbers: \"$line\""
+        }
+        lappend data $f
+    }
+    if {[llength $data] < 16} { error "tone::read: $file: [llength $data] points" }
+    return $data
+}
+
+# The samples with t1 <= t < t2, and their step; an error if the step is
+# not uniform to 1 %.
+proc tone::window {data t1 t2} {
+    set v {}
+    set t {}
+    foreach p $data {
+        lassign $p ti vi
+        if {$ti >= $t1 && $ti < $t2} { lappend t $ti; lappend v $vi }
+    }
+    set n [llength $v]
+    if {$n < 16} { error "tone::window: $n samples from $t1 to $t2 s" }
+    set dt [expr {([lindex $t end] - [lindex $t 0]) / ($n - 1)}]
+    for {set i 1} {$i < $n} {incr i} {
+        set d [expr {[lindex $t $i] - [lindex $t [expr {$i - 1}]]}]
+        if {abs($d - $dt) > 0.01*$dt} { error "tone::window: step not uniform at [lindex $t $i] s" }
+    }
+    return [list $v $dt]
+}
+
+# Amplitude of the tone at f in the samples v (step dt): a Hann window,
+# scaled so that a sine of amplitude A on a bin reads A.
+proc tone::amplitude {v dt f} {
+    set n [llength $v]
+    set w [expr {2*acos(-1)*$f*$dt}]
+    set re 0.0
+    set im 0.0
+    set sw 0.0
+    set i 0
+    foreach x $v {
+        set h [expr {0.5 - 0.5*cos(2*acos(-1)*$i/($n - 1))}]
+        set re [expr {$re + $h*$x*cos($w*$i)}]
+        set im [expr {$im - $h*$x*sin($w*$i)}]
+        set sw [expr {$sw + $h}]
+        incr i
+    }
+    expr {2*hypot($re, $im)/$sw}
+}
+
+# tone::largest DATA T1 T2 FC F1 F2 GUARD
+# The largest tone {f A} in the window t1..t2 on the bins k/(t2-t1) from F1
+# to F2, leaving out every bin within GUARD of a harmonic n*FC (n >= 1).
+proc tone::largest {data t1 t2 fc f1 f2 guard} {
+    lassign [window $data $t1 $t2] v dt
+    set df [expr {1.0/([llength $v]*$dt)}]
+    set best {0 0.0}
+    for {set k [expr {int(ceil($f1/$df))}]} {$k*$df <= $f2} {incr k} {
+        set f [expr {$k*$df}]
+        set n [expr {round($f/$fc)}]
+        if {$n >= 1 && abs($f - $n*$fc) < $guard} continue
+        set a [amplitude $v $dt $f]
+        if {$a > [lindex $best 1]} { set best [list $f $a] }
+    }
+    return $best
+}

@@ -1,0 +1,56 @@
+# Tone measurement cases
+#
+# scripts/tone.tcl on sampled signals whose answers are known.
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts tone.tcl]
+
+proc near {a b tol} { expr {abs($a - $b) <= $tol} }
+set pi [expr {acos(-1.0)}]
+
+# Build {t v} pairs, 1 ps steps over 0..t2, v from a Tcl expression in t.
+proc signal {t2 body} {
+    set out {}
+    for {set i 0} {$i*1e-12 < $t2} {incr i} {
+        set t [expr {$i*1e-12}]
+        lappend out [list $t [apply [list t $body] $t]]
+    }
+    return $out
+}
+
+# A 34 GHz tone of 0.1 V beside a 73 GHz carrier of 1 V, over 3 ns (bins
+# every 1/3 GHz, so 34 GHz sits on a bin and 73 GHz on one too).
+set s1 [signal 3e-9 {expr {sin(2*$::pi*73e9*$t) + 0.1*sin(2*$::pi*34e9*$t)}}]
+
+test tone-1.1 {the 34 GHz tone beside a carrier ten times larger} -body {
+    lassign [tone::largest $s1 0 3e-9 73e9 5e9 200e9 3e9] f a
+    list [near $f 34e9 1e6] [near $a 0.1 0.002]
+} -result {1 1}
+
+test tone-1.2 {with the carrier not left out, the carrier is the largest} -body {
+    lassign [tone::largest $s1 0 3e-9 1e15 5e9 200e9 3e9] f a
+    list [near $f 73e9 1e6] [near $a 1.0 0.01]
+} -result {1 1}
+
+# A decaying 35 GHz tone: 20 dB down over 9 ns (e-folding 3.9 ns).
+set tau [expr {9e-9/log(10.0)}]
+set s2 [signal 15e-9 {expr {exp(-$t/$::tau)*sin(2*$::pi*35e9*$t)}}]
+
+test tone-2.1 {decay of a known exponential between two windows: 20 dB} -body {
+    lassign [tone::largest $s2 3e-9 6e-9 73e9 5e9 200e9 3e9] f1 a1
+    lassign [tone::largest $s2 12e-9 15e-9 73e9 5e9 200e9 3e9] f2 a2
+    near [expr {20*log10($a1/$a2)}] 20.0 0.1
+} -result 1
+
+test tone-3.1 {a step that is not uniform is refused} -body {
+    tone::window {{0 0} {1e-12 0} {3e-12 0} {4e-12 0} {5e-12 0} {6e-12 0} {7e-12 0} {8e-12 0}
+                  {9e-12 0} {10e-12 0} {11e-12 0} {12e-12 0} {13e-12 0} {14e-12 0} {15e-12 0} {16e-12 0} {17e-12 0}} 0 1
+} -returnCodes error -match glob -result {*not uniform*}
+
+test tone-3.2 {a window with too few samples is refused} -body {
+    tone::largest $s1 0 5e-12 73e9 5e9 200e9 3e9
+} -returnCodes error -match glob -result {*samples*}
+
+cleanupTests

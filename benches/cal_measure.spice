@@ -1,6 +1,8 @@
 * cold-start figures
 *
-* Included by the cold-start benches after their stimulus. The deck defines
+* Included by the cold-start decks after their stimulus; benches/cold.tcl
+* runs them and fills in {REPLICA_SAVE} and {REPLICA_SUM}, the replica's
+* collector-current probes of the netlist simulated. The deck defines
 * tstop (the run's end), tpor (the last rise of POR_N, from which
 * cal_cycles counts), nrise (which rise of DONE ends the search judged) and
 * toff (where the window of iq_off_peak_ma starts); the rail is vlogic and
@@ -32,17 +34,10 @@ set num_threads=1
 * and the cell's off state (CE saturated, cascode off) then crawls in 10 ps
 * steps (failure notes)
 set xtrtol=7
-save i(vvccpa) i(vvcc) i(vvddl) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(done) v(cal_err)
-+ @q.xdut.xcore.xs1.xqcr3.qnpn13g2[ic] @q.xdut.xcore.xs1.xqcr8.qnpn13g2[ic]
-+ @q.xdut.xcore.xs2.xqcr3.qnpn13g2[ic] @q.xdut.xcore.xs2.xqcr8.qnpn13g2[ic]
-+ @q.xdut.xcore.xs3.xqcr3.qnpn13g2[ic] @q.xdut.xcore.xs3.xqcr8.qnpn13g2[ic]
-+ @q.xdut.xcore.xs4.xqcr3.qnpn13g2[ic] @q.xdut.xcore.xs4.xqcr8.qnpn13g2[ic]
+save i(vvccpa) i(vvcc) i(vvddl) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(done) v(cal_err) {REPLICA_SAVE}
 run
 let iq = -i(vvccpa)
-let irep = @q.xdut.xcore.xs1.xqcr3.qnpn13g2[ic] + @q.xdut.xcore.xs1.xqcr8.qnpn13g2[ic]
-+ + @q.xdut.xcore.xs2.xqcr3.qnpn13g2[ic] + @q.xdut.xcore.xs2.xqcr8.qnpn13g2[ic]
-+ + @q.xdut.xcore.xs3.xqcr3.qnpn13g2[ic] + @q.xdut.xcore.xs3.xqcr8.qnpn13g2[ic]
-+ + @q.xdut.xcore.xs4.xqcr3.qnpn13g2[ic] + @q.xdut.xcore.xs4.xqcr8.qnpn13g2[ic]
+let irep = {REPLICA_SUM}
 let ta = tstopv - 200e-9
 * read final levels 1 ns before the end (an 'at' on the last point can fall
 * outside the run by rounding)

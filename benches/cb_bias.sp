@@ -11,7 +11,8 @@ cb_bias: the CB-rail regulators on the core's real load
 * each finger carries about 0.6 mA. EN and SEARCH (its complement) are
 * VCC-level with 1 ns edges, as from the level shifter.
 * Run 1: VCC ramps 0 -> vdd in 200 ns (bench cal) with EN low and SEARCH high;
-*   at ten = 1.5 us EN rises (run mode); the run ends at 3 us.
+*   at ten = 1.5 us EN rises (run mode); at toff = 3 us it falls again (a
+*   POR_N pulse: back to search); the run ends at 3.4 us.
 * Run 2: the same with VCC ramping over 10 us (slow start), ten = 12 us.
 * Prints (run 1 unless named):
 *   vcbr_err_mv        vcbr - 0.78 VCC in search mode (mean 1.3-1.5 us)
@@ -31,17 +32,21 @@ cb_bias: the CB-rail regulators on the core's real load
 *   iq_peak_ratio      the cell's highest current after EN over its final value
 *   vcb_peak_ratio     vcb's highest value after EN over its final value
 *   iq_final_ma        the cell's current in run mode
+*   vcbr_resettle_ns   time after EN falls until vcbr stays within 2 % of its final value
+*   vcb_fall_ns        time after EN falls until vcb is below 0.1 V
+*   iq_off_ns          time after EN falls until the cell's current is below 1 % of its run value
 *   idd_search_ua, idd_run_ua   cb_bias's own supply current in search and in run mode
 *   pdc_run_uw         cb_bias's own DC power in run mode
 
-.param ten1=1.5u tend1=3u ten2=12u tend2=13.5u
-.param tr=200n ten={ten1}
+.param ten1=1.5u toff1=3u tend1=3.4u ten2=12u tend2=13.5u
+.param tr=200n ten={ten1} toff={toff1}
 * supply: 0 -> vdd over tr
 vvcc vcc 0 pwl(0 0 {tr} {vdd})
 * cb_bias's own supply, metered
 vicb vcc vccb 0
-* enable: 1 ns edge at ten; SEARCH is its complement, both on VCC
-venr enr 0 pwl(0 0 {ten} 0 {ten+1n} 1)
+* enable: 1 ns edges, up at ten and down at toff; SEARCH is its complement,
+* both on VCC
+venr enr 0 pwl(0 0 {ten} 0 {ten+1n} 1 {toff} 1 {toff+1n} 0)
 ben en 0 v = v(vcc) * v(enr)
 bsr search 0 v = v(vcc) * (1 - v(enr))
 xcb vccb en search vcbo vcbr 0 cb_bias
@@ -79,26 +84,27 @@ rfq vb qb 8.64k
 
 .option method=gear reltol=1e-4
 .save v(vcc) v(vcbo) v(vcbc) v(vcbr) v(en) i(vicb) i(viq) i(virep) @n.xcb.xmn.nsg13_hv_nmos[ids] @n.xcb.xmnr.nsg13_hv_nmos[ids]
-.csparam ten1v={ten1} tend1v={tend1} ten2v={ten2} tend2v={tend2}
+.csparam ten1v={ten1} toff1v={toff1} tend1v={tend1} ten2v={ten2} tend2v={tend2}
 
 .control
 set num_threads=1
 * ---- run 1: 200 ns ramp, EN at 1.5 us ----
 tran 0.1n $&tend1v 0 1n
 let a1 = ten1v - 200n
-let b1 = tend1v - 200n
+let b1 = toff1v - 200n
+let c1 = tend1v - 100n
 let t95 = 200n*0.95
 meas tran vccs avg v(vcc) from=$&a1 to=$&ten1v
 meas tran vcbrs avg v(vcbr) from=$&a1 to=$&ten1v
 meas tran vcboff avg v(vcbc) from=$&a1 to=$&ten1v
 meas tran sinkr avg @n.xcb.xmnr.nsg13_hv_nmos[ids] from=$&a1 to=$&ten1v
 meas tran iddsr avg i(vicb) from=$&a1 to=$&ten1v
-meas tran vccr avg v(vcc) from=$&b1 to=$&tend1v
-meas tran vcbf avg v(vcbc) from=$&b1 to=$&tend1v
-meas tran vcbroff avg v(vcbr) from=$&b1 to=$&tend1v
-meas tran sink avg @n.xcb.xmn.nsg13_hv_nmos[ids] from=$&b1 to=$&tend1v
-meas tran iddr avg i(vicb) from=$&b1 to=$&tend1v
-meas tran iqf avg i(viq) from=$&b1 to=$&tend1v
+meas tran vccr avg v(vcc) from=$&b1 to=$&toff1v
+meas tran vcbf avg v(vcbc) from=$&b1 to=$&toff1v
+meas tran vcbroff avg v(vcbr) from=$&b1 to=$&toff1v
+meas tran sink avg @n.xcb.xmn.nsg13_hv_nmos[ids] from=$&b1 to=$&toff1v
+meas tran iddr avg i(vicb) from=$&b1 to=$&toff1v
+meas tran iqf avg i(viq) from=$&b1 to=$&toff1v
 * vcbr's start-up
 let errr = abs(v(vcbr) - vcbrs)
 let thr = 0.02*vcbrs
@@ -111,12 +117,20 @@ meas tran trk_max max trk from=$&t15 to=$&ten1v
 * vcb and the cell's current after EN
 let errb = abs(v(vcbc) - vcbf)
 let thb = 0.02*vcbf
-meas tran tb_set when errb=$&thb cross=last from=$&ten1v to=$&tend1v
+meas tran tb_set when errb=$&thb cross=last from=$&ten1v to=$&toff1v
 let erri = abs(i(viq) - iqf)
 let thi = 0.02*abs(iqf)
-meas tran ti_set when erri=$&thi cross=last from=$&ten1v to=$&tend1v
-meas tran iq_max max i(viq) from=$&ten1v to=$&tend1v
-meas tran vb_max max v(vcbc) from=$&ten1v to=$&tend1v
+meas tran ti_set when erri=$&thi cross=last from=$&ten1v to=$&toff1v
+meas tran iq_max max i(viq) from=$&ten1v to=$&toff1v
+meas tran vb_max max v(vcbc) from=$&ten1v to=$&toff1v
+* back to search at toff1 (a POR_N pulse): vcbr up again, vcb down
+meas tran vcbrs3 avg v(vcbr) from=$&c1 to=$&tend1v
+let errr3 = abs(v(vcbr) - vcbrs3)
+let thr3 = 0.02*vcbrs3
+meas tran tr3_set when errr3=$&thr3 cross=last from=$&toff1v to=$&tend1v
+meas tran tb_fall when v(vcbc)=0.1 fall=last from=$&toff1v to=$&tend1v
+let thoff = 0.01*iqf
+meas tran ti_off when i(viq)=$&thoff fall=last from=$&toff1v to=$&tend1v
 let vcbr_err_mv = 1e3*(vcbrs - 0.78*vccs)
 let vcb_err_mv = 1e3*(vcbf - 0.78*vccr)
 let sink_r_ua = 1e6*sinkr
@@ -131,6 +145,9 @@ let iq_settle_ns = 1e9*(ti_set - ten1v)
 let iq_peak_ratio = iq_max/iqf
 let vcb_peak_ratio = vb_max/vcbf
 let iq_final_ma = 1e3*iqf
+let vcbr_resettle_ns = 1e9*(tr3_set - toff1v)
+let vcb_fall_ns = 1e9*(tb_fall - toff1v)
+let iq_off_ns = 1e9*(ti_off - toff1v)
 let idd_search_ua = 1e6*iddsr
 let idd_run_ua = 1e6*iddr
 let pdc_run_uw = 1e6*iddr*vccr
@@ -149,12 +166,16 @@ print iq_settle_ns
 print iq_peak_ratio
 print vcb_peak_ratio
 print iq_final_ma
+print vcbr_resettle_ns
+print vcb_fall_ns
+print iq_off_ns
 print idd_search_ua
 print idd_run_ua
 print pdc_run_uw
 * ---- run 2: 10 us ramp ----
 alterparam tr=10u
 alterparam ten=12u
+alterparam toff=20u
 reset
 tran 1n $&tend2v 0 5n
 let a2 = ten2v - 500n

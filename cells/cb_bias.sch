@@ -107,12 +107,12 @@ C {sg13g2_pr/cap_cmim.sym} 500 40 0 0 {name=CM model=cap_cmim w=36.5e-6 l=36.5e-
 C {lab_pin.sym} 500 10 0 0 {name=l57 lab=gz}
 C {lab_pin.sym} 500 70 0 0 {name=l58 lab=vcb}
 T {CM 2.0 pF + RZ 5 k: Miller compensation, crossover 12-22 MHz, phase margin 68-75 deg; RZ puts the zero in the left half-plane} 540 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 260 0 0 {name=MPU l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 260 0 0 {name=MPU l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 290 0 1 {name=l59 lab=g}
 C {lab_pin.sym} 320 230 0 1 {name=l60 lab=gq}
 C {lab_pin.sym} 280 260 0 0 {name=l61 lab=en}
 C {lab_pin.sym} 320 260 0 1 {name=l62 lab=gq}
-T {MPU 2/0.5: holds g at gq while EN is low; n-well on gq, since on vcc the body effect leaves it off at slow_cold} 340 230 0 0 0.2 0.2 {}
+T {MPU 10/0.5: holds g at gq while EN is low, and pulls g back up after EN falls (vcb below 0.1 V within 35 ns); n-well on gq, since on vcc the body effect leaves it off at slow_cold} 340 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 380 0 0 {name=MPD l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 350 0 1 {name=l63 lab=vcb}
 C {lab_pin.sym} 320 410 0 1 {name=l64 lab=vss}
@@ -188,12 +188,12 @@ C {sg13g2_pr/cap_cmim.sym} 500 680 0 0 {name=CMR model=cap_cmim w=18e-6 l=18e-6 
 C {lab_pin.sym} 500 650 0 0 {name=l111 lab=gzr}
 C {lab_pin.sym} 500 710 0 0 {name=l112 lab=vcbr}
 T {CMR 0.5 pF + RZR 2 k: Miller compensation, crossover 29-56 MHz, phase margin 58-63 deg} 540 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 900 0 0 {name=MPUR l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 900 0 0 {name=MPUR l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 930 0 1 {name=l113 lab=gr}
 C {lab_pin.sym} 320 870 0 1 {name=l114 lab=gq}
 C {lab_pin.sym} 280 900 0 0 {name=l115 lab=search}
 C {lab_pin.sym} 320 900 0 1 {name=l116 lab=gq}
-T {MPUR 2/0.5: holds gr at gq while SEARCH is low; n-well on gq} 340 870 0 0 0.2 0.2 {}
+T {MPUR 10/0.5: holds gr at gq while SEARCH is low; n-well on gq} 340 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1020 0 0 {name=MPDR l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 990 0 1 {name=l117 lab=vcbr}
 C {lab_pin.sym} 320 1050 0 1 {name=l118 lab=vss}

@@ -73,14 +73,48 @@ proc bench::expand {text base} {
     return [join $lines \n]
 }
 
+# The replica's collector-current probes: the npn13G2 devices of pa_cell
+# whose collector is crep, in each of pa_core's four segments. The device
+# names are those of the netlist simulated (schematic or extracted), so
+# they are read from it.
+proc bench::replica_probes {} {
+    variable netlist
+    variable who
+    set f [open $netlist]; set text [read $f]; close $f
+    set names {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+pa_cell\s} $line]} { set inside 1; continue }
+        if {$inside && [regexp -nocase {^\s*\.ends} $line]} break
+        if {$inside && [string equal -nocase [lindex $line 5] npn13g2] && [lindex $line 1] eq "crep"} {
+            lappend names [string tolower [lindex $line 0]]
+        }
+    }
+    if {[llength $names] != 2} { error "$who: [llength $names] replica devices in pa_cell, want 2" }
+    set probes {}
+    foreach seg {xs1 xs2 xs3 xs4} {
+        foreach n $names { lappend probes "@q.xdut.xcore.$seg.$n.qnpn13g2\[ic\]" }
+    }
+    return $probes
+}
+
+# A cold-start deck (its title line dropped) with its includes inlined and
+# the replica's probes filled in: {REPLICA_SAVE} becomes the probes, and
+# {REPLICA_SUM} their sum.
+proc bench::cold_start {deck} {
+    variable root
+    set f [open [file join $root $deck]]; set text [read $f]; close $f
+    set text [expand [join [lrange [split $text \n] 1 end] \n] [file dirname [file join $root $deck]]]
+    set p [replica_probes]
+    return [string map [list {{REPLICA_SAVE}} [join $p] {{REPLICA_SUM}} [join $p " + "]] $text]
+}
+
 # Run the calibration transient of bench cal; return {code iq_final}.
 proc bench::calibrate {} {
-    variable root
     variable header
     variable netlist
     variable who
-    set f [open [file join $root benches cal.sp]]; set cal [read $f]; close $f
-    set cal [expand [join [lrange [split $cal \n] 1 end] \n] [file join $root benches]]
+    set cal [cold_start benches/cal.sp]
     set out [ngspice cal "eband_pa $who: calibration transient\n.include \"$header\"\n.include \"$netlist\"\n$cal"]
     set code [expr {int(round([value $out cal_code]))}]
     if {[value $out cal_err_flag] > 0.5} { puts stderr "$who: note: CAL_ERR is high at code $code" }

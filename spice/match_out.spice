@@ -1,27 +1,30 @@
-* match_out: output matching network, the core's collector manifold to 50 ohm
-* (hand-written lumped model; coils from coil.spice, capacitors cap_cmim).
-* The core's output at 73 GHz is about 0.5 - j8 ohm, a 0.28 pF collector
-* capacitance. LCH, the VCC choke, tunes it out against the supply
-* decoupling; series L2, shunt C2 and the DC block CDC then bring the 30 ohm
-* load line of the class-A cell (Design of Millimeter-wave Power Amplifiers
-* using InP Heterojunction Bipolar Transistors, section 4.1.4:
-* RL = (Vcc - Vknee) / Ipk, here (1.9 - 1.2) V / 24 mA = 29 ohm at the CB
-* collector) to 50 ohm. Sizes from the same five-corner search as match_in.
-* Output shunt R-C: RVD-CVD across the supply decoupling CV damps the
-* choke's resonance with CV, and the loop through LFEED, below 10 GHz,
-* where the cascode has most gain.
-* LFEED is the on-chip VCC feed from the pad, 250 um at 0.4 pH/um; without it
-* an ideal bench supply would short the damping branch.
+* match_out: output network
+*
+* The core's collector manifold to 50 ohm (hand-written lumped model; coils
+* from coil.spice, capacitors cap_cmim). The extracted core's output at
+* 73 GHz is a low resistance behind about 0.45 pF. LCH, the VCC choke,
+* tunes most of it out against the supply decoupling CV; series L2, shunt
+* C2, series L3 and the DC block CDC then present the load line: about
+* 40 ohm at the segments' collectors at slow_hot, with the collector
+* manifold's H-tree taken in (Design of Millimeter-wave Power Amplifiers
+* using InP Heterojunction Bipolar Transistors, section 4.1.4: RL =
+* (Vcc - Vknee)/Ipk; the search traded a lower load line for gain, and
+* OP1dB keeps its margin at 40 ohm). Sizes from the same five-corner search
+* as match_in. RVD-CVD across CV damps the choke's resonance with CV and
+* the loop through LFEED below 10 GHz, where the cascode has most gain.
+* LFEED is the on-chip feed from the vccpa pad, 250 um at 0.4 pH/um.
 .subckt match_out in out vcc vss
-* choke, 27 pH, to the supply decoupling node
-xlch in nv coil l=27p
-* supply decoupling: 1.9 pF (35.7 um square) beside 100 ohm (rsil 1u/13u) + 3.0 pF (44.9 um)
-xcv nv vss cap_cmim w=35.7e-6 l=35.7e-6 m=1
+* choke, 16 pH, to the supply decoupling node
+xlch in nv coil l=15.6p
+* supply decoupling: 4.6 pF beside 98 ohm (rsil 1u/13u) + 3.0 pF
+xcv nv vss cap_cmim w=55.6e-6 l=55.6e-6 m=1
 xrvd nv nvd vss rsil w=1e-6 l=13e-6 b=0 m=1
 xcvd nvd vss cap_cmim w=44.9e-6 l=44.9e-6 m=1
 xlfeed vcc nv coil l=100p
-* series coil 62 pH, shunt 58 fF, DC block 1.2 pF
-xl2 in n2 coil l=62p
-xc2 n2 vss cap_cmim w=6.2e-6 l=6.2e-6 m=1
-xcdc n2 out cap_cmim w=28.2e-6 l=28.2e-6 m=1
+* series 59 pH, shunt 91 fF, series 85 pH
+xl2 in n2 coil l=59p
+xc2 n2 vss cap_cmim w=7.8e-6 l=7.8e-6 m=1
+xl3 n2 n3 coil l=85p
+* DC block, 6 pF
+xcdc n3 out cap_cmim w=63.2e-6 l=63.2e-6 m=1
 .ends match_out

@@ -1,9 +1,12 @@
-# eband_pa: the self-calibrating E-band power amplifier (IHP SG13G2).
-#   make typ    cold start at typical, calibration, S-parameters at the code
-#   make test   tcltest suites, the logic test, signoff run, then the pending list
-#   make corners  every row at the five corners (signoff run --only spec)
-# Other targets of the specification (core, cal, model, compress, datasheet)
-# are not built yet: each stops with that word and stands in signoff/pending.
+# eband_pa
+#
+#   make typ      cold start at typical, calibration, S-parameters at the code
+#   make test     tcltest suites, the logic test, both sign-off runs, then the pending list
+#   make corners  every row of the amplifier at the five corners
+#   make core     draw the core, DRC, LVS, extraction, then sp, cal and mag on it
+#   make crossings  the blocks' shortest benches between the corners (outside CI)
+# The specification's other targets (cal, model, compress, datasheet) are
+# not built yet: each stops with that word and stands in signoff/pending.
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -11,29 +14,33 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := pa_cell pa_ref cb_bias bias_mirror bias_dac lvl_shift cmp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/eband_pa.toml
+JOBS ?= $(shell nproc)
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist vvp typ test tcltest logic logic-figures signoff corners core cal model compress datasheet clean
+.PHONY: all netlist vvp typ test tcltest logic logic-figures signoff corners core crossings cal model compress datasheet clean
 all: typ
 
-# The leaves' netlists, made by xschem from cells/*.sch
+# Netlist the leaves from cells/*.sch
 netlist: $(NETLISTS)
-build/xschem/%.spice: cells/%.sch
+build/xschem/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
-# pa_cal.sv compiled for ngspice's d_cosim (Icarus, ivlng)
+# Compile pa_cal for ngspice's d_cosim (Icarus, ivlng)
 vvp: build/pa_cal.vvp
 build/pa_cal.vvp: rtl/pa_cal_cosim.sv rtl/pa_cal.sv
 	@mkdir -p build
 	iverilog -g2012 -s pa_cal_cosim -o $@ rtl/pa_cal_cosim.sv rtl/pa_cal.sv
 
-# The main job: cal and sp at tt, one bench at one corner each
-typ: netlist vvp
-	signoff sim $(CONFIG) cal --corner tt
-	signoff sim $(CONFIG) sp --corner tt
+# The drawn core (core-draw, core-layout, core-plot)
+include layout/core.mk
+
+# Run the main job: cal and sp at tt on the extracted core
+typ: netlist vvp core-draw
+	signoff sim $(CONFIG) cal --corner tt -j $(JOBS)
+	signoff sim $(CONFIG) sp --corner tt -j $(JOBS)
 
 tcltest:
 	tclsh tests/all.tcl
@@ -44,25 +51,38 @@ logic: vvp
 	vvp -n build/logic/pa_cal_tb.vvp | tee build/logic/pa_cal_tb.log
 	@grep -q '^failures = 0$$' build/logic/pa_cal_tb.log
 
-# bench logic_bench of the sign-off: the same test, its figure `failures = N`
+# Print the figure of bench logic_bench: `failures = N`
 logic-figures:
 	@mkdir -p build/logic
 	@iverilog -g2012 -s pa_cal_tb -o build/logic/pa_cal_tb.vvp tests/pa_cal_tb.sv rtl/pa_cal.sv
 	@vvp -n build/logic/pa_cal_tb.vvp
 
-signoff: netlist vvp
-	signoff run $(CONFIG)
+# Sign off the drawn core, then the amplifier on it
+signoff: netlist vvp core-layout
+	signoff run $(CONFIG) -j $(JOBS)
 
 test: tcltest logic signoff
 	@echo "== signoff/pending (open items, printed by make test)"
 	@cat signoff/pending
 
-# cal and sp (and every other row) across the five corners, with the
-# fixed-seed mismatch samples on cal
-corners: netlist vvp
-	signoff run $(CONFIG) --only spec
+corners: netlist vvp core-draw
+	signoff run $(CONFIG) --only spec -j $(JOBS)
 
-core cal model compress datasheet:
+core: netlist vvp core-layout
+	signoff sim $(CONFIG) sp --corner tt -j $(JOBS)
+	signoff sim $(CONFIG) cal --corner tt -j $(JOBS)
+	signoff sim $(CONFIG) mag --corner tt -j $(JOBS)
+
+# Run each block's shortest bench, and the whole calibration and sp, at the
+# crossings of signoff/crossings.toml (outside CI; figures in the README)
+CROSSINGS := ff_low_hot ss_bcs_hot ff_wcs_cold
+CROSS_BENCHES := cal sp cmp_start cb_bias dac_start lvl_shift_tr
+crossings: netlist vvp core-draw
+	@set -o pipefail; for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
+	  signoff sim signoff/crossings.toml $$b --corner $$c --samples 0 -j $(JOBS) \
+	    --out build/signoff/crossings/$$c.$$b | grep -v '^row ' || exit 1; done; done
+
+cal model compress datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

@@ -34,6 +34,10 @@ set num_threads=1
 * and the cell's off state (CE saturated, cascode off) then crawls in 10 ps
 * steps (failure notes)
 set xtrtol=7
+* junction conductance floor 1e-10 S (ngspice's default 1e-12): the off
+* power fingers carry femtoamperes at -20 C, and a search that started
+* after a 10 us ramp stopped there with 'timestep too small' (failure notes)
+option gmin=1e-10
 save i(vvccpa) i(vvcc) i(vvddl) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(done) v(cal_err) {REPLICA_SAVE}
 run
 let iq = -i(vvccpa)

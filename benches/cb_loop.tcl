@@ -26,32 +26,6 @@ set netlist [need SIGNOFF_NETLIST]
 
 set f [open $netlist]; set cells [read $f]; close $f
 
-# Break the sense line of one regulator inside cb_bias: the gate of DEV
-# (its second node) moves from RAIL to a new node, and the probe joins them.
-proc broken {cells dev rail} {
-    set out {}
-    set inside 0
-    set done 0
-    foreach line [split $cells \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+cb_bias\s} $line]} { set inside 1 }
-        if {$inside && [regexp -nocase {^\s*\.ends} $line]} {
-            if {!$done} { error "cb_loop: no device $dev with its gate on $rail in cb_bias" }
-            append out [loop::probe $rail ${rail}_sns]
-            set inside 0
-        }
-        if {$inside && [string equal -nocase [lindex $line 0] $dev]} {
-            if {[lindex $line 2] ne $rail} {
-                error "cb_loop: $dev's gate is [lindex $line 2], not $rail"
-            }
-            set line [lreplace $line 2 2 ${rail}_sns]
-            set done 1
-        }
-        append out $line \n
-    }
-    if {!$done} { error "cb_loop: cb_bias not found in $::netlist" }
-    return $out
-}
-
 # The circuit at one mode; en is 1 in run mode, 0 in search mode. The cells
 # stand in the circuit itself, so that loop::measure finds the probe.
 proc circuit {cells en} {
@@ -90,7 +64,7 @@ rfq vb qb 8.64k
 
 set result {}
 foreach {rail dev en} {vcb XMA2 1 vcbr XMA2R 0} {
-    set r [loop::measure [circuit [broken $cells $dev $rail] $en] -path xcb -dir $dir -name loop_$rail \
+    set r [loop::measure [circuit [loop::break_gate $cells cb_bias $dev $rail] $en] -path xcb -dir $dir -name loop_$rail \
                -start 1e3 -stop 1e10 -ppd 50]
     dict set result $rail $r
     puts [format "cb_pm_deg_%s = %.3f" $rail [dict get $r pm_deg]]

@@ -9,9 +9,12 @@
 #  1. the calibration transient of bench cal gives the code;
 #  2. two transients of 15 ns from the operating point at that code, RF
 #     idle and 73 GHz at +4 dBm available from 50 ohm; each puts 10 fC into
-#     the cascode midpoint of finger 0 of segment 1 at 1 ns;
-#  3. the largest tone from 5 to 200 GHz, 3 GHz clear of 73 and 146 GHz,
-#     at that midpoint in 3-6 ns and in 12-15 ns (scripts/tone.tcl).
+#     the cascode midpoint of one power finger of segment 1 at 1 ns (its
+#     node read from the netlist simulated);
+#  3. the largest tone from 10 to 200 GHz, 3 GHz clear of 73 and 146 GHz,
+#     at that midpoint in 3-6 ns and in 12-15 ns, each window's quadratic
+#     trend (the bias settling) removed first (scripts/tone.tcl); the tone
+#     in 1.2-3 ns, just after the kick, is printed for the record.
 # Large-signal setting: gear, 0.2 ps step, reltol 1e-4 (tool notes).
 # Prints kick_decay_db (the lesser of the two runs' decays, dB) and, for
 # the record, each run's tone and decay.
@@ -21,6 +24,7 @@ source [file join $root scripts tone.tcl]
 bench::init kick
 
 lassign [bench::calibrate] code iqf
+set node xdut.xcore.xs1.[bench::finger_midpoint]
 
 # +4 dBm available: Vs = sqrt(8 R P) = 1.002 V peak into 50 ohm
 set least Inf
@@ -31,25 +35,27 @@ vrf rfsrc 0 sin(0 $vs 73e9)
 rsrc rfsrc rfin 50
 rload rfout 0 50
 * 10 fC: 1 mA for 10 ps into the midpoint
-ikick 0 xdut.xcore.xs1.x0 pulse(0 1m 1n 1p 1p 9p 1)
+ikick 0 $node pulse(0 1m 1n 1p 1p 9p 1)
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(xdut.xcore.xs1.x0)
+save v($node)
 tran 1p 15n 0 0.2p
-linearize v(xdut.xcore.xs1.x0)
+linearize v($node)
 set wr_singlescale
 set wr_vecnames
-wrdata $data v(xdut.xcore.xs1.x0)
+wrdata $data v($node)
 .endc
 .end"
     bench::ngspice $name $deck
     set d [tone::read $data]
-    lassign [tone::largest $d 3e-9 6e-9 73e9 5e9 200e9 3e9] f1 a1
-    lassign [tone::largest $d 12e-9 15e-9 73e9 5e9 200e9 3e9] f2 a2
-    if {$a2 <= 0} { error "kick: no tone at all in 12-15 ns ($name)" }
+    lassign [tone::largest $d 1.2e-9 3e-9 73e9 10e9 200e9 3e9] f0 a0
+    lassign [tone::largest $d 3e-9 6e-9 73e9 10e9 200e9 3e9] f1 a1
+    lassign [tone::largest $d 12e-9 15e-9 73e9 10e9 200e9 3e9] f2 a2
+    if {$a0 <= 0 || $a2 <= 0} { error "kick: no tone at all ($name): is the kicked node in the circuit?" }
     set decay [expr {20*log10($a1/$a2)}]
-    puts [format "* %s: %.2f GHz %.3g V at 3-6 ns, %.2f GHz %.3g V at 12-15 ns" $name [expr {$f1/1e9}] $a1 [expr {$f2/1e9}] $a2]
+    puts [format "* %s: %.2f GHz %.3g V at 1.2-3 ns, %.2f GHz %.3g V at 3-6 ns, %.2f GHz %.3g V at 12-15 ns" \
+              $name [expr {$f0/1e9}] $a0 [expr {$f1/1e9}] $a1 [expr {$f2/1e9}] $a2]
     puts [format "kick_%s_db = %.2f" $name $decay]
     set least [expr {min($least, $decay)}]
 }

@@ -1,17 +1,17 @@
 eband_pa mag: the core's maximum gain at 73 GHz (design review R5)
 * The drawn core (pa_core: four segments and Qref with the manifold H-tree and
 * L_emit) with its bias loop (bias_mirror), its CB rail (cb_bias, through
-* L_cbb = 8 pH), Qref at the nominal 0.600 mA (the DAC's reset code), and
+* L_cbb = 8 pH; EN high, SEARCH low), Qref at the nominal 0.600 mA (the DAC's reset code), and
 * ideal DC blocks and choke, so that the figure is the core's alone.
 * Prints mag73_db: MAG = |S21/S12| (K - sqrt(K^2 - 1)) where K >= 1, and
 * the MSG |S21/S12| where K < 1; k73 and msg73_db for the record.
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/pa_core.spice
 vvcc vcc 0 {vdd}
-xcore brf vcb cout crep qb qc 0 pa_core
-xbm vcc qc qb brf 0 bias_mirror
-xcb vcc vcbr 0 cb_bias
-lcbb vcbr vcb 8p
+xcore brf brep vcb vcbr cout crep qb qc 0 pa_core
+xbm vcc qc qb brf brep 0 bias_mirror
+xcb vcc vcc 0 vcbx vcbr 0 cb_bias
+lcbb vcbx vcb 8p
 idac vcc qc 0.600m
 vrep vcc crep 0
 lchoke vcc cout 10n

@@ -98,6 +98,23 @@ proc bench::replica_probes {} {
     return $probes
 }
 
+# The cascode midpoint of one power finger of pa_cell (the emitter of the
+# first CB device whose collector is cout), read from the netlist simulated.
+proc bench::finger_midpoint {} {
+    variable netlist
+    variable who
+    set f [open $netlist]; set text [read $f]; close $f
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+pa_cell\s} $line]} { set inside 1; continue }
+        if {$inside && [regexp -nocase {^\s*\.ends} $line]} break
+        if {$inside && [string equal -nocase [lindex $line 5] npn13g2] && [lindex $line 1] eq "cout"} {
+            return [string tolower [lindex $line 3]]
+        }
+    }
+    error "$who: no CB device on cout in pa_cell"
+}
+
 # A cold-start deck (its title line dropped) with its includes inlined and
 # the replica's probes filled in: {REPLICA_SAVE} becomes the probes, and
 # {REPLICA_SUM} their sum.

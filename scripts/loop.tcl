@@ -11,6 +11,10 @@
 #      and TO onto nodes of its own (loopfrom, loopto), so that a port of a
 #      subcircuit can be either side. Inside a subcircuit, place the lines
 #      in its body and give the instance path with -path.
+#      Inside a cell's netlist, loop::break_gate CELLS SUBCKT DEV NODE does
+#      this for the input of one device: it moves DEV's gate (its second
+#      node) from NODE to NODE_sns and puts the probe (FROM NODE, TO
+#      NODE_sns) in SUBCKT's body; give -path down to that instance.
 #   2. set r [loop::measure CIRCUIT ?options?]
 #      CIRCUIT is an ngspice circuit: models, subcircuits, sources, and no
 #      .control, .end or analysis. Options:
@@ -42,8 +46,10 @@
 #     Ti = ix / iy
 # and the loop gain, exact for a single loop whatever the impedances on
 # either side of the break, is
-#     T = (Tv Ti - 1) / (Tv + Ti + 2)
-# with the sign such that T > 0 at DC for negative feedback.
+#     T = (Tv Ti - 1) / (Tv + Ti + 2) = (Tv ix - iy) / ((Tv + 2) iy + ix)
+# with the sign such that T > 0 at DC for negative feedback; the second
+# form is the one computed, since iy is 0 where the driven side is an ideal
+# input.
 
 namespace eval loop {
     variable PROBE_V vloopprobe
@@ -58,6 +64,42 @@ proc loop::probe {from to} {
     variable PROBE_I
     return "$PROBE_V $to $from dc 0 ac 0\n$PROBE_I 0 $to dc 0 ac 0
 eloopfrom loopfrom 0 $from 0 1\neloopto loopto 0 $to 0 1\n"
+}
+
+# loop::break_gate CELLS SUBCKT DEV NODE ?POS?
+# CELLS with the loop broken at the input of device DEV of subcircuit
+# SUBCKT: DEV's node at word POS of its line (2, the gate of an X-line MOS
+# "XM d g s b ...") must be NODE; it becomes NODE_sns, and the probe joins
+# NODE (driving) to NODE_sns before SUBCKT's .ends. Anything else is an error.
+proc loop::break_gate {cells subckt dev node {pos 2}} {
+    set out {}
+    set inside 0
+    set found 0
+    set done 0
+    foreach line [split $cells \n] {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+${subckt}(\\s|\$)" $line]} {
+            set inside 1
+            set found 1
+        }
+        if {$inside && [regexp -nocase {^\s*\.ends} $line]} {
+            if {!$done} { error "loop::break_gate: no $dev with $node at word $pos in $subckt" }
+            append out [loop::probe $node ${node}_sns]
+            set inside 0
+        }
+        # words by white space, not as a Tcl list (braces, quotes)
+        set words [regexp -all -inline {\S+} $line]
+        if {$inside && [string equal -nocase [lindex $words 0] $dev]} {
+            if {$done} { error "loop::break_gate: $dev twice in $subckt" }
+            if {[lindex $words $pos] ne $node} {
+                error "loop::break_gate: $dev has [lindex $words $pos] at word $pos, not $node"
+            }
+            set line [join [lreplace $words $pos $pos ${node}_sns] " "]
+            set done 1
+        }
+        append out $line \n
+    }
+    if {!$found} { error "loop::break_gate: no subcircuit $subckt" }
+    return $out
 }
 
 # Default scratch folder.
@@ -115,8 +157,9 @@ alter @$vs\[acmag\] = 0
 alter @$is\[acmag\] = 1
 $ac
 let ix = i($vs)
-let ti = ix / (1 - ix)
-let tl = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let iy = 1 - ix
+* T with Ti = ix/iy multiplied out, so that iy = 0 (an ideal input) is no division by zero
+let tl = (ac1.tv * ix - iy) / ((ac1.tv + 2) * iy + ix)
 let tre = real(tl)
 let tim = imag(tl)
 set wr_singlescale

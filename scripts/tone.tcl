@@ -65,11 +65,43 @@ proc tone::amplitude {v dt f} {
     expr {2*hypot($re, $im)/$sw}
 }
 
+# The samples less their least-squares quadratic: a bias that still
+# settles through the window would otherwise leak into the lowest bins.
+proc tone::detrend {v} {
+    set n [llength $v]
+    # normal equations of a + b u + c u^2, u from -1 to 1
+    foreach k {0 1 2 3 4} { set s$k 0.0 }
+    foreach k {0 1 2} { set y$k 0.0 }
+    set i 0
+    foreach x $v {
+        set u [expr {2.0*$i/($n - 1) - 1.0}]
+        set s0 [expr {$s0 + 1}]; set s1 [expr {$s1 + $u}]; set s2 [expr {$s2 + $u*$u}]
+        set s3 [expr {$s3 + $u*$u*$u}]; set s4 [expr {$s4 + $u*$u*$u*$u}]
+        set y0 [expr {$y0 + $x}]; set y1 [expr {$y1 + $u*$x}]; set y2 [expr {$y2 + $u*$u*$x}]
+        incr i
+    }
+    # solve the 3 x 3 system by Cramer's rule
+    set det [expr {$s0*($s2*$s4 - $s3*$s3) - $s1*($s1*$s4 - $s3*$s2) + $s2*($s1*$s3 - $s2*$s2)}]
+    set a [expr {($y0*($s2*$s4 - $s3*$s3) - $s1*($y1*$s4 - $s3*$y2) + $s2*($y1*$s3 - $s2*$y2))/$det}]
+    set b [expr {($s0*($y1*$s4 - $s3*$y2) - $y0*($s1*$s4 - $s3*$s2) + $s2*($s1*$y2 - $y1*$s2))/$det}]
+    set c [expr {($s0*($s2*$y2 - $y1*$s3) - $s1*($s1*$y2 - $y1*$s2) + $y0*($s1*$s3 - $s2*$s2))/$det}]
+    set out {}
+    set i 0
+    foreach x $v {
+        set u [expr {2.0*$i/($n - 1) - 1.0}]
+        lappend out [expr {$x - $a - $b*$u - $c*$u*$u}]
+        incr i
+    }
+    return $out
+}
+
 # tone::largest DATA T1 T2 FC F1 F2 GUARD
-# The largest tone {f A} in the window t1..t2 on the bins k/(t2-t1) from F1
-# to F2, leaving out every bin within GUARD of a harmonic n*FC (n >= 1).
+# The largest tone {f A} in the window t1..t2, its quadratic trend removed,
+# on the bins k/(t2-t1) from F1 to F2, leaving out every bin within GUARD
+# of a harmonic n*FC (n >= 1).
 proc tone::largest {data t1 t2 fc f1 f2 guard} {
     lassign [window $data $t1 $t2] v dt
+    set v [detrend $v]
     set df [expr {1.0/([llength $v]*$dt)}]
     set best {0 0.0}
     for {set k [expr {int(ceil($f1/$df))}]} {$k*$df <= $f2} {incr k} {

@@ -144,5 +144,42 @@ test loop-4.5 {an unknown option is an error} -body {
     loop::measure [two_pole 2000 1e3 1e6 1k 1k] -nosuch 1
 } -returnCodes error -match glob -result {*unknown option*}
 
+# ---- 5. loop::break_gate: the break made at a device's input in a netlist ----
+set cells5 {.subckt amp vcc out vss
+XM1 d out s vss sg13_hv_nmos w={wa} l=1u ng=1 m=1
+XM2 out d vcc vcc sg13_hv_pmos w=4u l=1u
+.ends
+.subckt other a b
+XM1 a a b b sg13_hv_nmos w=1u l=1u
+.ends
+}
+
+test loop-5.1 {break_gate: gate moved, probe before .ends, the rest untouched} -body {
+    set t [loop::break_gate $cells5 amp XM1 out]
+    list [regexp -line {^XM1 d out_sns s vss sg13_hv_nmos w=\{wa\} l=1u ng=1 m=1$} $t] \
+         [regexp {XM2 out d vcc vcc sg13_hv_pmos w=4u l=1u\nvloopprobe out_sns out dc 0 ac 0\n} $t] \
+         [regexp -line {^XM1 a a b b sg13_hv_nmos w=1u l=1u$} $t] \
+         [regexp -all {vloopprobe} $t]
+} -result {1 1 1 1}
+
+test loop-5.2 {break_gate: a device whose gate is another node is an error} -body {
+    loop::break_gate $cells5 amp XM2 out
+} -returnCodes error -match glob -result {*XM2 has d at word 2, not out*}
+
+test loop-5.3 {break_gate: a missing device or subcircuit is an error} -body {
+    list [catch {loop::break_gate $cells5 amp XM9 out} m1] [string match {*no XM9*} $m1] \
+         [catch {loop::break_gate $cells5 nosuch XM1 out} m2] [string match {*no subcircuit nosuch*} $m2]
+} -result {1 1 1 1}
+
+test loop-5.4 {break_gate on the loaded two-pole loop in a subcircuit: margin as by hand} -body {
+    # the loop closed on node x, then broken at e1's controlling node (word 3);
+    # r2 stays on the driving side, so T is a0 k as in case 1
+    set t [string map {"n3 from" "n3 x" "r2 to 0" "r2 x 0" "e1 n1 0 to 0" "e1 n1 0 x 0"} \
+               [two_pole 2000 1e3 1e6 1k 1k 0]]
+    set t [loop::break_gate ".subckt lp\n$t.ends\nx1 lp\n" lp e1 x 3]
+    set r5 [loop::measure $t -path x1 -dir $tmp -name case8 -start 10 -stop 1e9 -ppd 100]
+    near [dict get $r5 pm_deg] $pm1 0.2
+} -result 1
+
 file delete -force $tmp
 cleanupTests

@@ -44,6 +44,20 @@ test tone-2.1 {decay of a known exponential between two windows: 20 dB} -body {
     near [expr {20*log10($a1/$a2)}] 20.0 0.1
 } -result 1
 
+# A 12 GHz tone of 1 mV on a settling bias: 0.2 V falling as a quadratic
+# over the window, which a plain transform would leak into every low bin.
+set s3 [signal 3e-9 {expr {0.2*(1 - $t/3e-9)**2 + 1e-3*sin(2*$::pi*12e9*$t)}}]
+
+test tone-2.2 {a quadratic drift is removed: the 12 GHz tone of 1 mV} -body {
+    lassign [tone::largest $s3 0 3e-9 73e9 5e9 200e9 3e9] f a
+    list [near $f 12e9 1e6] [near $a 1e-3 2e-5]
+} -result {1 1}
+
+test tone-2.3 {detrend leaves nothing of a pure quadratic} -body {
+    set r [tone::detrend {4.0 1.0 0.0 1.0 4.0}]
+    expr {[tcl::mathfunc::max {*}[lmap x $r {expr {abs($x)}}]] < 1e-12}
+} -result 1
+
 test tone-3.1 {a step that is not uniform is refused} -body {
     tone::window {{0 0} {1e-12 0} {3e-12 0} {4e-12 0} {5e-12 0} {6e-12 0} {7e-12 0} {8e-12 0}
                   {9e-12 0} {10e-12 0} {11e-12 0} {12e-12 0} {13e-12 0} {14e-12 0} {15e-12 0} {16e-12 0} {17e-12 0}} 0 1

@@ -153,6 +153,71 @@ unless a scratch run is named; figures from scratch runs are marked so.
     vcb holds 1.37 V at slow_hot, and settles to 1.47 V by 220 ns in the
     whole amplifier (scratch start-up run of the block; bench `cal`).
 
+## Operating modes, the drawn core and its networks
+
+22. **The cold start crawled in 10 ps steps once the cell was off during
+    the search** (5 min 39 s for 1.6 us at tt, against 14 s; bench `cal` on
+    the schematic with stand-in rails). Cause: d_cosim makes ngspice lower
+    trtol to 1, and the forty fingers with their cascodes off (CE
+    saturated, CB off) then held the truncation-error control at 10 ps;
+    the same deck with the logic held (trtol 7) ran 652 points for 260 ns.
+    Fix: `set xtrtol=7` in the cold-start measures (ngspice's override of
+    that reduction): 14 s, Iq within 0.014 % at tt. The late-start abort of
+    the co-simulation (second review, S8) did not come back with it: bench
+    `startup` (10 us ramp) ends its search at every corner.
+23. **A 35 GHz odd mode grew with no drive** (a 10 fC kick: 3.0 mV at 3-6 ns,
+    40 mV at 12-15 ns; bench `kick` at tt on the schematic, with Rd = 8 ohm
+    in series with every Cb). Cause: the two segment pairs rang against
+    each other on the CB rail's H-tree with the segments' local capacitors
+    (segments 1, 2 in phase, 3, 4 in antiphase; the rail taps swung as much
+    as the fingers' midpoints, the bases and collectors twenty times less),
+    where the finger ballast does not reach; Rd cost 0.64 dB of gain at
+    slow_hot. Fix: Rd removed; a damper RDV (3.3 ohm) + CDV (1 pF) on vcb in
+    every segment. Scratch kicks of 7 ns: with the damper no ringing was
+    left to measure (0.1 uV); a 10 ohm bridge between the pairs' CB taps
+    gave 26 dB in 2.5 ns.
+24. **The rppd ballast took 6.8 dB of the core's gain.** With Rb of rppd
+    (0.5 x 3 x 145 um) the core's MAG at slow_hot was 10.3 dB (K = 5.9).
+    Cause: the resistor's substrate capacitance, about 15 fF at every
+    base, beside the finger's own 20 fF. Fix: Rb in rhigh (0.5 x 68 um, the
+    same 220 kohm in a sixth of the area): MAG 17.1 dB, K = 2.7 (scratch
+    S-parameter runs of the core with the drawn capacitances).
+25. **The first extraction gave -6.7 dB of gain at slow_hot** with the
+    networks of the first cut (bench `sp`). Cause: the drawn H-trees (brf
+    24.6 + 26.2 pH against 14 + 10 pH estimated) and about 10 fF of wiring
+    at every base moved the core's input to 0.5 + j7 ohm. Fix: both
+    networks searched again on the extracted core's S-parameters at the
+    five corners at once, the DC block moved to the manifold side, where
+    it also cancels the tree's excess reactance: 9.48 dB at slow_hot
+    (bench `sp` on the extracted core, stand-in comparator).
+26. **The replica's probes found no device in the extracted core.** Cause:
+    the extraction renumbers devices (X45, X54 in place of XQCR3, XQCR8) and
+    renames the midpoints. Fix: the command benches read the replica's
+    collectors and a finger's midpoint from the netlist simulated
+    (`scripts/bench.tcl`); a kick into a node that is not there reads no
+    tone at all and stops the bench.
+27. **The layout of the segment failed DRC and LVS on its way** (layout
+    script runs): 12 base nets open, the lower Cb row's mirror taken with
+    the wrong sign; TopMetal1 too small around TopVia1 (TV1.d), Magic's
+    via box giving only the via's area; a TopMetal1 notch (TM1.b); contacts
+    at the Activ edge of the substrate ties (Cnt.c, Cnt.g2); brf coupled
+    34 fF to brep where the replica line ran over the manifold (now
+    8.3 fF); no room for CDV at the vcb tap until the Cb rows moved down
+    9.2 um. Each fixed in `layout/pa_core.tcl`; DRC and LVS are clean.
+28. **vcb was not held off at slow_cold** (123 mV in search mode, the cell
+    drawing 1.34 mA; bench `cb_bias`). Cause: the gate holder MPU had its
+    n-well on VCC, so the body effect kept it off at -20 C and the source
+    MP's gate drifted low. Fix: MPU's and MPUR's n-wells on their sources
+    (gq): 287 uA of sink and the rail at 5.5 mV.
+29. **The rail rose too slowly after EN** (176 ns to settle at tt, bench
+    `cb_bias`). Cause: 12 kohm of degeneration left the tail in triode at
+    full slew, crossover 3.7 MHz. Fix: 1.6 kohm, a 30/1 pair and RZ 5 kohm:
+    crossover 12-21 MHz, settled in 44-78 ns.
+30. **An xschem netlist was lost with exit code 10 and no message** twice:
+    two labels at one point in `pa_cell`, and a symbol whose pins were
+    `dir=in` against iopins in `cb_bias`. Fix: one label a point, every pin
+    inout; make deletes a netlist with no `.subckt` line.
+
 ## Open (listed in signoff/pending)
 
 

@@ -5,7 +5,7 @@ bias_dac cold start: settling of the output current at the reset code 10000
 * 200 ns; VDDL is there from t = 0 and the bits hold the reset code 10000 from t = 0.
 * The DAC's reference is sunk from ibias by a comparator instance (its ibias copy
 * of IREF), so the reference arrives as it does in the amplifier: IREF (25.0 uA)
-* into iref from t = 0, the replica's 2.40 mA drawn out of crep as the amplifier
+* through an hv PMOS mirror on VCC, the replica's 4.80 mA drawn out of crep as the amplifier
 * biases up (170-200 ns), the comparator's out pin on a 1 Mohm load. idac is held
 * at 0.8 V (Qref's collector in the bias loop) by an ideal source, so that node's
 * 50 pF has no part here and is left out.
@@ -28,8 +28,9 @@ Vd1   d1 0 0
 Vd0   d0 0 0
 X1    vcc vddl ibias d4 d3 d2 d1 d0 idac 0 bias_dac
 * the reference: the comparator's 1:1 copy of IREF sinks from ibias
-Iref  0 iref 25.0u
-Irep  crep 0 pwl(0 0 170n 0 200n 2.40m)
+vrs   vcc vrs 0
+.include $ROOT/benches/iref_src.spice
+Irep  crep 0 pwl(0 0 170n 0 200n 4.80m)
 xcmp  vcc vddl iref crep ibias out 0 cmp
 Rout  out 0 1meg
 * the bias loop holds the DAC's output near 0.8 V

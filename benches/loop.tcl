@@ -11,6 +11,12 @@
 #     bias_mirror's RFC and pa_ref), and the regulator of the rail that the
 #     mode raises broken at its sense device's gate (vcb in run mode, vcbr
 #     in search mode).
+# The bias loop's sweep starts at 1 MHz. Broken open at the fast corners,
+# the loop has a real right-half-plane pole near 30 kHz from the kit's HBT
+# self-heating (T reads -1970 from 1 Hz to 1 kHz at fast_cold, +8040 with
+# self-heating off), so the phase from DC is no margin; the closed loop is
+# stable (the cold starts settle), and its margin is that at the 20-40 MHz
+# crossover, read from a sweep that starts above the thermal pole.
 # Prints bias_pm_deg and cb_pm_deg, the least over the three, and each
 # margin and crossover for the record.
 set root [pwd]
@@ -35,8 +41,8 @@ set pm_cb Inf
 foreach {mode c done dev rail} [list search_reset 16 0 XMA2R vcbr search_final $code 0 XMA2R vcbr run $code 1 XMA2 vcb] {
     set ports "\nrin rfin 0 50\nrout rfout 0 50\n"
     set r [loop::measure "[bench::held_circuit $c "" $done $top]$ports" \
-               -path xdut -dir $bench::dir -name bias_$mode]
-    puts [format "* bias loop, %s (code %d): %.1f deg at %.3g MHz, DC gain %.1f dB" \
+               -path xdut -dir $bench::dir -name bias_$mode -start 1e6 -lag 135]
+    puts [format "* bias loop, %s (code %d): %.1f deg at %.3g MHz, gain at 1 MHz %.1f dB" \
               $mode $c [dict get $r pm_deg] [expr {[dict get $r fc_hz]/1e6}] [dict get $r t0_db]]
     set pm_bias [expr {min($pm_bias, [dict get $r pm_deg])}]
     set r [loop::measure "[bench::held_circuit $c "" $done "" [loop::break_gate $cells cb_bias $dev $rail]]$ports" \

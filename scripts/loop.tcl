@@ -24,6 +24,9 @@
 #        -name N      file stem (default loop)
 #        -start F -stop F -ppd N   AC sweep, log (default 1e3 1e10 40)
 #        -control L   lines put in .control before the analyses (e.g. op)
+#        -lag D       the largest lag of T's phase at the lowest frequency
+#                     that still reads as negative feedback (default 90;
+#                     a sweep that starts past a pole may take up to 135)
 #      It returns a dict:
 #        pm_deg   phase margin: 180 + phase(T) at the first fall of |T|
 #                 through 1, the phase unwrapped from the lowest frequency
@@ -115,7 +118,7 @@ proc loop::measure {circuit args} {
     variable PROBE_V
     variable PROBE_I
     set opt [dict create -path "" -dir "" -name loop -start 1e3 -stop 1e10 \
-                 -ppd 40 -control ""]
+                 -ppd 40 -control "" -lag 90]
     foreach {k v} $args {
         if {![dict exists $opt $k]} { error "loop::measure: unknown option $k" }
         dict set opt $k $v
@@ -184,7 +187,7 @@ echo loop_done
     if {![regexp -line {^loop_done$} $out]} {
         error "loop::measure: $deck did not finish (see $log)"
     }
-    return [loop::margins [loop::read $data]]
+    return [loop::margins [loop::read $data] ${-lag}]
 }
 
 # loop::read FILE: the wrdata form "frequency tre tim" into {f re im} records.
@@ -212,8 +215,9 @@ proc loop::read {file} {
     return $recs
 }
 
-# loop::margins RECORDS: phase and gain margins of T given as {f re im}.
-proc loop::margins {recs} {
+# loop::margins RECORDS ?LAG?: phase and gain margins of T given as {f re im};
+# LAG as -lag of loop::measure.
+proc loop::margins {recs {lag 90}} {
     set pi [expr {acos(-1.0)}]
     set prev ""
     set fc ""
@@ -250,7 +254,8 @@ proc loop::margins {recs} {
         set prev [list $f $mag $ph]
     }
     if {$t0 <= 1.0} { error "loop::margins: |T| = $t0 at the lowest frequency: no crossover to judge" }
-    if {abs($p_first) > 90.0} {
+    if {$lag > 135.0} { error "loop::margins: a lag of $lag deg at the start cannot tell the loop's sign" }
+    if {abs($p_first) > $lag} {
         error "loop::margins: phase(T) = $p_first deg at the lowest frequency: positive feedback, or FROM and TO swapped"
     }
     if {$fc eq ""} { error "loop::margins: |T| never falls through 1 over the sweep" }

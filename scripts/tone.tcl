@@ -95,19 +95,42 @@ proc tone::detrend {v} {
     return $out
 }
 
-# tone::largest DATA T1 T2 FC F1 F2 GUARD
+# Whether f lies within guard of a harmonic n*fc (1 <= n <= nmax) or of
+# its alias on the sampling grid 1/dt: a sampled carrier's high harmonics
+# fold back into the band (the 11th and 12th of 73 GHz land at 197 and
+# 124 GHz on a 1 ps grid). nmax: the harmonics that a transient of 0.2 ps
+# steps resolves, up to 2.5 THz.
+proc tone::near_harmonic {f fc guard dt {nmax ""}} {
+    set fs [expr {1.0/$dt}]
+    if {$nmax eq ""} { set nmax [expr {int(2.5e12/$fc)}] }
+    for {set n 1} {$n <= $nmax} {incr n} {
+        set h [expr {$n*$fc}]
+        set a [expr {abs($h - round($h/$fs)*$fs)}]
+        if {abs($f - $h) < $guard || abs($f - $a) < $guard} { return 1 }
+    }
+    return 0
+}
+
+# tone::largest DATA T1 T2 FC F1 F2 GUARD ?BASE?
 # The largest tone {f A} in the window t1..t2, its quadratic trend removed,
 # on the bins k/(t2-t1) from F1 to F2, leaving out every bin within GUARD
-# of a harmonic n*FC (n >= 1).
-proc tone::largest {data t1 t2 fc f1 f2 guard} {
+# of a harmonic n*FC (n >= 1) or of its alias. With BASE (the same grid),
+# the tone of DATA - BASE.
+proc tone::largest {data t1 t2 fc f1 f2 guard {base ""}} {
     lassign [window $data $t1 $t2] v dt
+    if {$base ne ""} {
+        lassign [window $base $t1 $t2] vb dtb
+        if {[llength $vb] != [llength $v] || abs($dtb - $dt) > 0.001*$dt} {
+            error "tone::largest: the base is not on the same grid"
+        }
+        set v [lmap x $v y $vb {expr {$x - $y}}]
+    }
     set v [detrend $v]
     set df [expr {1.0/([llength $v]*$dt)}]
     set best {0 0.0}
     for {set k [expr {int(ceil($f1/$df))}]} {$k*$df <= $f2} {incr k} {
         set f [expr {$k*$df}]
-        set n [expr {round($f/$fc)}]
-        if {$n >= 1 && abs($f - $n*$fc) < $guard} continue
+        if {[near_harmonic $f $fc $guard $dt]} continue
         set a [amplitude $v $dt $f]
         if {$a > [lindex $best 1]} { set best [list $f $a] }
     }

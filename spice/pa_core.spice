@@ -45,6 +45,16 @@ lv1 v12 v1 {lv2t}
 lv2 v12 v2 {lv2t}
 lv3 v34 v3 {lv2t}
 lv4 v34 v4 {lv2t}
+* odd-mode resistors between the pairs' collector taps (segment 1 beside
+* 3, 2 beside 4), each on a 100 um strap (40 pH at 0.4 pH/um): under
+* +4 dBm the pairs rang against each other at 36 GHz on the base and
+* collector trees (half the carrier, a parametric mode that never reaches
+* RFOUT). In the even mode no current flows in them. The same resistors
+* between the base taps started a 108 GHz mode at fast_cold (failure notes)
+xrcr13 c1 nc13 vss rsil w=4e-6 l=4.4e-6 b=0 m=1
+lcr13 nc13 c3 40p
+xrcr24 c2 nc24 vss rsil w=4e-6 l=4.4e-6 b=0 m=1
+lcr24 nc24 c4 40p
 * each segment's emitter return
 le1 e1 vss {lemit}
 le2 e2 vss {lemit}

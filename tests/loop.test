@@ -182,4 +182,39 @@ test loop-5.4 {break_gate on the loaded two-pole loop in a subcircuit: margin as
 } -result 1
 
 file delete -force $tmp
+# ---- 6. The lag allowed at the sweep's start ----
+# T = 1000/((1 + jf/1e3)(1 + jf/1e7)) sampled from 200 kHz: the first pole is
+# passed (phase near -90 deg at the start); by hand the crossover is where
+# |T| = 1 and the margin is 180 - atan(fc/1e3) - atan(fc/1e7).
+proc recs {f0} {
+    set out {}
+    for {set k 0} {$k <= 200} {incr k} {
+        set f [expr {$f0 * 10**($k/40.0)}]
+        set d1 [list 1.0 [expr {$f/1e3}]]
+        set d2 [list 1.0 [expr {$f/1e7}]]
+        # 1000 / (d1 d2)
+        set re [expr {[lindex $d1 0]*[lindex $d2 0] - [lindex $d1 1]*[lindex $d2 1]}]
+        set im [expr {[lindex $d1 0]*[lindex $d2 1] + [lindex $d1 1]*[lindex $d2 0]}]
+        set m2 [expr {$re*$re + $im*$im}]
+        lappend out [list $f [expr {1000*$re/$m2}] [expr {-1000*$im/$m2}]]
+    }
+    return $out
+}
+
+test loop-6.1 {a start past the first pole reads 91 deg of lag: refused by default} -body {
+    loop::margins [recs 2e5]
+} -returnCodes error -match glob -result {*positive feedback*}
+
+test loop-6.2 {the same with a lag of 135 allowed: the margin as by hand} -body {
+    set r [loop::margins [recs 2e5] 135]
+    # |T| = 1 where 1000 = sqrt(1 + (f/1e3)^2) sqrt(1 + (f/1e7)^2): f = 995.085 kHz
+    set fc 995084.9941776383
+    list [near [dict get $r fc_hz] $fc [expr {0.01*$fc}]] \
+         [near [dict get $r pm_deg] [expr {180 - atan($fc/1e3)*180/$pi - atan($fc/1e7)*180/$pi}] 0.3]
+} -result {1 1}
+
+test loop-6.3 {a lag of more than 135 deg is no sign at all} -body {
+    loop::margins [recs 2e5] 150
+} -returnCodes error -match glob -result {*cannot tell*}
+
 cleanupTests

@@ -58,6 +58,27 @@ test tone-2.3 {detrend leaves nothing of a pure quadratic} -body {
     expr {[tcl::mathfunc::max {*}[lmap x $r {expr {abs($x)}}]] < 1e-12}
 } -result 1
 
+test tone-2.4 {the aliases of a carrier's harmonics on a 1 ps grid are left out} -body {
+    list [tone::near_harmonic 124e9 73e9 3e9 1e-12] [tone::near_harmonic 197e9 73e9 3e9 1e-12] \
+         [tone::near_harmonic 146e9 73e9 3e9 1e-12] [tone::near_harmonic 36.5e9 73e9 3e9 1e-12]
+} -result {1 1 1 0}
+
+# The 11th harmonic of 73 GHz sampled at 1 ps reads as 197 GHz: a 1 mV
+# tone at 35 GHz stays the largest once the alias is left out.
+set s4 [signal 3e-9 {expr {0.01*sin(2*$::pi*11*73e9*$t) + 1e-3*sin(2*$::pi*35e9*$t)}}]
+
+test tone-2.5 {an aliased harmonic is not taken for a tone} -body {
+    lassign [tone::largest $s4 0 3e-9 73e9 10e9 200e9 3e9] f a
+    list [near $f 35e9 1e6] [near $a 1e-3 2e-5]
+} -result {1 1}
+
+test tone-2.6 {a base run is taken away: only the kick's tone is left} -body {
+    set kicked [signal 3e-9 {expr {sin(2*$::pi*73e9*$t) + 0.3*sin(2*$::pi*20e9*$t) + 1e-4*sin(2*$::pi*40e9*$t)}}]
+    set base [signal 3e-9 {expr {sin(2*$::pi*73e9*$t) + 0.3*sin(2*$::pi*20e9*$t)}}]
+    lassign [tone::largest $kicked 0 3e-9 73e9 10e9 200e9 3e9 $base] f a
+    list [near $f 40e9 1e6] [near $a 1e-4 2e-6]
+} -result {1 1}
+
 test tone-3.1 {a step that is not uniform is refused} -body {
     tone::window {{0 0} {1e-12 0} {3e-12 0} {4e-12 0} {5e-12 0} {6e-12 0} {7e-12 0} {8e-12 0}
                   {9e-12 0} {10e-12 0} {11e-12 0} {12e-12 0} {13e-12 0} {14e-12 0} {15e-12 0} {16e-12 0} {17e-12 0}} 0 1

@@ -14,12 +14,14 @@
 #     without the kick, that the kicked run is taken against;
 #  3. the largest tone from 10 to 200 GHz, 3 GHz clear of the carrier's
 #     harmonics and their aliases on the 1 ps grid,
-#     at that midpoint in 3-6 ns and in 12-15 ns, each window's quadratic
-#     trend (the bias settling) removed first (scripts/tone.tcl); the tone
-#     in 1.2-3 ns, just after the kick, is printed for the record.
+#     at that midpoint in 1.2-3 ns (just after the kick), 3-6 ns and
+#     12-15 ns, each window's quadratic trend removed (scripts/tone.tcl);
+#     the decay is from the larger of the first two to the last, since a
+#     well-damped kick has fallen to the solver's floor (1 pV) by 3 ns.
 # Large-signal setting under drive: gear, 0.2 ps step, reltol 1e-4 (tool
 # notes); with no drive 1 ps and the default tolerance.
-# Prints kick_decay_db (the lesser of the two runs' decays, dB) and, for
+# Prints kick_decay_db (the lesser of the two runs' decays, dB; a growing
+# tone gives a negative figure) and, for
 # the record, each run's tone and decay.
 set root [pwd]
 source [file join $root scripts bench.tcl]
@@ -75,7 +77,9 @@ foreach {name vs} {idle 0 drive 1.0023} {
     lassign [tone::largest $d 12e-9 15e-9 73e9 10e9 200e9 3e9 $base] f2 a2
     # the kick must show (1 nV); below 1 pV a tone is under the solver's resolution
     if {$a0 < 1e-9} { error "kick: the kick shows no tone ($name: $a0 V): is the kicked node in the circuit?" }
-    set decay [expr {20*log10(max($a1, 1e-12)/max($a2, 1e-12))}]
+    # from the kick (its own window, or 3-6 ns where the tone is larger) to
+    # 12-15 ns: a well-damped kick is gone below the floor before 3 ns
+    set decay [expr {20*log10(max($a0, $a1, 1e-12)/max($a2, 1e-12))}]
     puts [format "* %s: %.2f GHz %.3g V at 1.2-3 ns, %.2f GHz %.3g V at 3-6 ns, %.2f GHz %.3g V at 12-15 ns" \
               $name [expr {$f0/1e9}] $a0 [expr {$f1/1e9}] $a1 [expr {$f2/1e9}] $a2]
     puts [format "kick_%s_db = %.2f" $name $decay]

@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
-# cb_loop bench: phase margin of each cb_bias regulator on its real load
+# cb_loop bench
+#
+# Cb_loop bench: phase margin of each cb_bias regulator on its real load
 # A command bench (cell cb_bias, pa_cell, pa_ref): it runs in the project's
 # root with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set, at one corner.
 # Each regulator's loop is broken at its sense line, between the rail (the

@@ -1,4 +1,6 @@
-# core-layout: draw pa_cell, pa_ref and pa_core (layout/pa_core.tcl), then
+# Core layout targets
+#
+# Draw pa_cell, pa_ref and pa_core (layout/pa_core.tcl), then
 # drc, lvs, pex and the segment's row (signoff/pa_cell.toml).
 #   make -f layout/core.mk core-draw    draws only (the fault's rebuild)
 export PDK_ROOT ?= /opt/pdk

@@ -1,4 +1,6 @@
-// pa_cal: bias calibration of the E-band PA ("eband_pa: architecture, ports
+// Bias calibration SAR
+//
+// Bias calibration of the E-band PA ("eband_pa: architecture, ports
 // and budgets", section "Calibration sequence").
 //
 // A 5-bit successive-approximation search on the bias DAC code. The replica

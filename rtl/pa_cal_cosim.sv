@@ -1,4 +1,6 @@
-// pa_cal_cosim: pa_cal with one input vector and one output vector, for
+// pa_cal for d_cosim
+//
+// Pa_cal with one input vector and one output vector, for
 // ngspice's XSPICE d_cosim with Icarus Verilog (simulation="ivlng").
 //
 // d_cosim numbers a vector's bits from its most significant one (the Icarus

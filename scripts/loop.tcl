@@ -1,4 +1,6 @@
-# loop.tcl: loop gain and phase margin by Tian's two-injection method
+# Loop gain by Tian's method
+#
+# Loop gain and phase margin by Tian's two-injection method
 # Tcl 8.6, no package: `source` this file. Everything lives in namespace loop.
 #
 # Usage

@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
-# sp_figures.tcl: the figures of the `sp` bench from ngspice's S-parameters.
+# S-parameter figures
+#
+# The figures of the `sp` bench from ngspice's S-parameters.
 #   usage: tclsh scripts/sp_figures.tcl FILE
 # FILE is written after .sp (1 to 200 GHz) by
 #     set wr_singlescale

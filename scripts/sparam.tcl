@@ -1,4 +1,6 @@
-# sparam.tcl: two-port S-parameter measurements for the E-band PA benches.
+# Two-port S-parameter measurements
+#
+# Two-port S-parameter measurements for the E-band PA benches.
 # Tcl 8.6, no package: `source` this file. Everything lives in namespace sparam.
 #
 # Data: a list of records {f s11 s21 s12 s22}, f in Hz (strictly increasing),

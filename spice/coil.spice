@@ -1,4 +1,6 @@
-* coil: a lumped matching-network coil of Q 15 at 73 GHz (hand-written model).
+* coil: matching-network coil
+*
+* A lumped matching-network coil of Q 15 at 73 GHz (hand-written model).
 * In band the series resistance is R73 = 2*pi*73 GHz*L/15 (specification,
 * "The matching networks"). Below the band a real coil's resistance falls with
 * skin depth, roughly as the square root of frequency, so a constant R73 would

@@ -1,4 +1,6 @@
-* pa_cal_a: the calibration logic pa_cal, run inside ngspice by XSPICE d_cosim
+* pa_cal_a through d_cosim
+*
+* The calibration logic pa_cal, run inside ngspice by XSPICE d_cosim
 * with Icarus Verilog (ivlng) on the compiled wrapper pa_cal_cosim.
 *
 * Build the simulation file first (from the project root):

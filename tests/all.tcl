@@ -1,4 +1,6 @@
-# all.tcl: runs every *.test file in tests/ with tcltest and exits non-zero
+# Test runner
+#
+# Runs every *.test file in tests/ with tcltest and exits non-zero
 # when any test failed, any test file ended in error, or no test ran.
 #   tclsh tests/all.tcl ?tcltest options, e.g. -verbose bpe -match sparam-7.*?
 # tcltest's runAllTests runs each file in its own tclsh and adds up their

@@ -1,4 +1,6 @@
-# loop.test: tcltest cases for scripts/loop.tcl (Tian's loop-gain probe),
+# Loop-gain probe cases
+#
+# Tcltest cases for scripts/loop.tcl (Tian's loop-gain probe),
 # on loops of ideal elements whose answers are known by hand.
 #   tclsh tests/loop.test        (this file alone)
 #   tclsh tests/all.tcl          (every *.test in tests/)

@@ -1,4 +1,6 @@
-// pa_cal_tb: self-checking bench of the calibration logic pa_cal.
+// pa_cal self-checking bench
+//
+// Self-checking bench of the calibration logic pa_cal.
 //
 // Compile and run (Icarus Verilog 13), from the project root:
 //   mkdir -p build/logic

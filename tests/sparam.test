@@ -1,8 +1,10 @@
-# sparam.test: tcltest cases for scripts/sparam.tcl and scripts/sp_figures.tcl,
+# S-parameter measurement cases
+#
+# Tcltest cases for scripts/sparam.tcl and scripts/sp_figures.tcl,
 # on two-ports whose answers are known in closed form.
 #   tclsh tests/sparam.test        (this file alone)
 #   tclsh tests/all.tcl            (every *.test in tests/)
-# The ngspice case runs ngspice on tests/data/atten.sp; without ngspice it
+# The ngspice case runs ngspice on tests/cases/atten.sp; without ngspice it
 # fails, it does not skip.
 
 package require tcltest 2.5
@@ -285,7 +287,7 @@ test sparam-6.5 {a reversed band is an error} -body {
 } -returnCodes error -match glob -result {*reversed}
 
 # ---- 7. A file written by ngspice itself, and the figures script ----
-# tests/data/atten.sp: a 6.02 dB T pad (K = 2) between 50 ohm ports,
+# tests/cases/atten.sp: a 6.02 dB T pad (K = 2) between 50 ohm ports,
 # S21 = S12 = 0.5, S11 = S22 = 0: gain 20*log10(0.5) = -6.0206 dB, flat 0,
 # mu = 1/0.25 = 4. ngspice is run in the scratch folder with one thread.
 
@@ -295,7 +297,7 @@ test sparam-7.1 {S-parameters written by ngspice from an ideal attenuator} -body
     }
     set dir [file join $tmp ngspice]
     file mkdir $dir
-    file copy -force [file join $here data atten.sp] $dir
+    file copy -force [file join $here cases atten.sp] $dir
     set fd [open [file join $dir .spiceinit] w]
     puts $fd "set num_threads=1"
     close $fd

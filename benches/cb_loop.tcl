@@ -17,14 +17,11 @@
 # Any simulation error, missing device or missing figure exits non-zero.
 set root [pwd]
 source [file join $root scripts loop.tcl]
-
-proc need {name} {
-    if {![info exists ::env($name)]} { error "cb_loop: $name is not set (run through signoff)" }
-    return $::env($name)
-}
-set dir [need SIGNOFF_DIR]
-set header [need SIGNOFF_HEADER]
-set netlist [need SIGNOFF_NETLIST]
+source [file join $root scripts bench.tcl]
+bench::init cb_loop
+set dir $bench::dir
+set header $bench::header
+set netlist $bench::netlist
 
 set f [open $netlist]; set cells [read $f]; close $f
 

@@ -6,7 +6,7 @@ test or run that shows it closed, and its status. Severity: *high* would
 ship a part that fails a binding row or does not work; *medium* costs
 margin or hides a fault; *low* is a measurement or documentation fault.
 Rows of ``signoff/eband_pa.toml`` that are not locked are the project's
-own. Figures are from the CI run named in the README's table (CIRUN: both
+own. Figures are from the CI run named in the README's table (CI-f345552: both
 sign-off runs inside ``make test``), on the extracted core, unless another
 run is named.
 
@@ -28,42 +28,43 @@ First review (R1-R10)
      - rows ``r1_cal_code`` (final code 2..29) and ``r1_cal_err`` on bench
        ``cal`` at the five corners; ``iq_before_cal`` reports the reset-code
        error
-     - closed: R1_FIG
+     - closed: final code 16 at the five corners, 9..23 over the seeds, CAL_ERR low; reset-code error 0.53-1.38 %
    * - R2
      - No DAC headroom at slow_cold
      - high
      - row ``r2_dac_margin`` (bench ``dac_margin``, slow_cold, code 31)
-     - closed: R2_FIG; the budget's 0.5 V is not reached
+     - closed: 0.479 V at slow_cold; the budget's 0.5 V is not reached
    * - R3
      - The tracking budget was one sigma at tt
      - high
      - ``iq_after_cal_mismatch`` (locked, 10 seeds, five corners),
        ``iq_after_cal_30`` (30 seeds at fast_cold), ``r3_tracking_sigma``
-     - closed: R3_FIG
+     - closed: worst of 50 seeds 1.87 % (fast_hot, seed 4); 30 seeds at fast_cold 4.25 % (seed 14); tracking sigma 0.45-1.12 %
    * - R4
      - The base ballast damps nothing from 1 to 200 GHz
      - high
      - ``mu_min`` and ``mu_local`` (bench ``sp``), ``r4_mu_sweep`` (bench
        ``sp_sweep``: L_cbb and L_emit at 0.5, 1, 1.5 times, fast_cold)
-     - closed: R4_FIG
+     - closed: mu_min 1.026, mu_local 1.105 (worst corners); sweep 1.027 at fast_cold
    * - R5
      - The gain budget closed at 5.5 dB before extraction
      - high
      - ``r5_mag`` (bench ``mag``, tt and slow_hot), ``gain_73ghz``
-     - closed on the extracted core: R5_FIG
+     - closed on the extracted core: MSG 22.6 dB at slow_hot (K = 0.51); gain_73ghz 9.42 dB at slow_hot
    * - R6
      - Nothing tied the search to VCC
      - high
      - ``r6_vcc_first_*`` (bench ``cal_vcc_first``), ``r6_por_pulse_*``
        (bench ``cal_por_pulse``), ``brownout_*`` (bench ``brownout``)
-     - closed at tt: R6_FIG
+     - closed at tt: VDDL after VCC 1.04 %, code 16; POR_N pulse 28.2 cycles; brown-out 1.04 %, cell at 0.140 mA while POR_N is low
    * - R7
      - A search ending on a range end raised DONE silently
      - high
      - the Icarus test (bench ``logic_bench``) with targets at and past both
        range ends; the planted fault ``tests/faults/cal_err_dropped.patch``
        (the range-end check removed) must fail ``logic_bench``
-     - closed: 0 failures; the fault is caught (CIRUN)
+     - closed in the logic: 0 failures; the planted fault's bench stopped
+       instead of printing its failures in CI-f345552 (mended since)
    * - R8
      - CB breakdown and avalanche under drive
      - high
@@ -79,7 +80,7 @@ First review (R1-R10)
      - Comparator offset had no size behind it
      - medium
      - ``r10_cmp_offset`` (bench ``cmp_offset``, 10 seeds at tt)
-     - closed: R10_FIG
+     - closed: sigma 0.405 mV over 10 seeds at tt
 
 Second review of the first plan (three cases)
 ---------------------------------------------
@@ -111,7 +112,7 @@ Second review of the first plan (three cases)
      - high
      - ``bias_mirror`` (hv NMOS into a PMOS mirror); ``r2_dac_margin``,
        ``mirror_headroom`` (slow_hot)
-     - closed: MIRROR_FIG
+     - closed: DAC margin 0.479 V (slow_cold), mirror headroom 0.408 V (slow_hot)
 
 Second round (S1-S15)
 ---------------------
@@ -131,23 +132,23 @@ Second round (S1-S15)
      - every bench feeds IREF from an hv PMOS mirror on VCC
        (``benches/iref_src.spice``); ``cmp_iref_headroom`` at the five
        corners; ``cmp_vref_settle``
-     - closed: S1_FIG
+     - closed: pin 1.02-1.26 V, headroom 0.640 V at slow_cold; reference within 0.038 mV at 80 ns
    * - S2
      - Nothing enabled the amplifier
      - high
      - operating modes; ``iq_off_peak``, ``iq_on_peak`` at the five corners;
        ``brownout_off``
-     - closed: S2_FIG
+     - closed: peak 0.153 mA while DONE is low (slow_cold), 0.140 mA in a brown-out
    * - S3
      - Tracking missed at held-out seeds
      - high
      - Nr = 8, Rb for x >= 2.5 at fast_cold; ``iq_after_cal_30``
-     - closed: S3_FIG
+     - closed: 30 seeds at fast_cold, worst 4.25 %
    * - S4
      - The comparator's input pair at the edge of saturation
      - medium
      - ``cmp_pair_sat`` at the five corners; ``r10_cmp_offset``
-     - closed: S4_FIG
+     - closed: 65.1 mV at slow_hot; offset sigma 0.405 mV
    * - S5
      - Ideal elements inside the IP
      - medium
@@ -159,30 +160,30 @@ Second round (S1-S15)
      - mu_min read the band edge
      - low
      - ``mu_local`` (bench ``sp``), tcltest cases sparam-3.5 to 3.8
-     - closed: S6_FIG
+     - closed: least local minimum 1.105 (slow_hot)
    * - S7
      - cb_bias rang
      - high
      - ``cb_loop_pm`` (bench ``loop``, whole amplifier, search and run
        mode) and ``cb_block_pm`` (bench ``cb_loop``)
-     - closed: S7_FIG
+     - closed: 57.2 deg at fast_hot (whole amplifier), 57.3 deg on the block
    * - S8
      - A search that started late aborted the co-simulation
      - high
      - ``startup_slow_ramp`` (bench ``startup``, 10 us ramp) at five
        corners; ``brownout_iq``
-     - closed: S8_FIG (failure notes 22 and 31)
+     - closed: Iq 0.47-1.22 % after the 10 us ramp at the five corners; brown-out 1.04 % (failure notes 22 and 31)
    * - S9
      - An odd mode under drive
      - high
      - ``kick_decay`` (bench ``kick``, tt and fast_cold, idle and +4 dBm)
-     - S9_STATUS
+     - open: met at tt and idle at fast_cold; at fast_cold under +4 dBm the pairs' mode still grows (8.4 dB from the kick); three attempts recorded in the failure notes and ``signoff/pending``
    * - S10
      - The load line, and the gain it costs
      - high
      - networks searched on the extracted core at five corners with the
        collector manifold in; ``gain_73ghz`` at slow_hot
-     - closed for gain: S10_FIG; OP1dB waits for the model (pending: op1db)
+     - closed for gain: 9.42 dB at slow_hot, load line 40 ohm at the collectors in the search; OP1dB waits for the model (pending: op1db)
    * - S11
      - Large-signal figures depend on the Newton tolerance
      - medium
@@ -194,21 +195,21 @@ Second round (S1-S15)
      - high
      - no base feed switches; ``bias_loop_pm`` in search (reset and final
        code) and run mode
-     - closed: S12_FIG
+     - closed: 54.7 deg at fast_cold (run mode), 86.9 deg at tt
    * - S13
      - Enabling by the base feed brings back the surge
      - high
      - ``iq_on_peak`` at the five corners
-     - closed: S13_FIG
+     - closed: peak 1.006 x final (fast_cold, seed 22)
    * - S14
      - A held-code "before" measurement would break the calibration time
      - medium
      - ``iq_before_cal`` from the replica at the reset code, in the same
        transient; ``cal_time``
-     - closed: S14_FIG
+     - closed: reset-code error reported at every corner and seed; 28.2 cycles
    * - S15
      - The enabled rail must stay inside its regulator's loop
      - high
      - each rail regulated after its switch (``cb_bias``); ``cal_time``,
        ``iq_on_peak``, ``cb_iq_settle``
-     - closed: S15_FIG
+     - closed: 28.2 cycles (tt); the cell within 2 % 49.2 ns after EN on the block (slow_cold)

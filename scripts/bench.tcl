@@ -27,8 +27,10 @@ proc bench::init {name} {
 }
 
 # Run one deck in the run folder and return its output. ngspice's exit
-# status, its error lines and a failed measure each end the bench.
-proc bench::ngspice {name text} {
+# status, its error lines and a failed measure each end the bench; with
+# may_fail 1 a failed measure (and the lines that rest on it) only leaves
+# its figures unprinted, so that what was printed still counts.
+proc bench::ngspice {name text {may_fail 0}} {
     variable dir
     variable who
     set deck [file join $dir $name.sp]
@@ -39,6 +41,7 @@ proc bench::ngspice {name text} {
         error "$who: ngspice failed on $name.sp: [string range $out end-600 end]"
     }
     foreach line [split $out \n] {
+        if {$may_fail && [regexp {^\s*Error: (measure|RHS|&)|failed!$} $line]} continue
         if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed!} $line]} {
             error "$who: $name.sp: $line"
         }

@@ -93,6 +93,11 @@ slow_cold, slow_hot: ss, wcs, 1.9 V; fast_cold, fast_hot: ff, bcs, 2.1 V;
 | Logic bench failures | 0 | 0 (2234 checks) | - | met |
 | Logic flow: setup, hold slack; DRC | >= 0 ns; 0 | - | - | not built (pending) |
 
+The networks are matched to the extracted core: on the schematic alone,
+which carries no wiring capacitance once the layout exists, the same
+networks give 5.21 dB at slow_hot (`signoff sim ... sp --corner slow_hot
+--schematic`, run of 2026-12-22 05:43), against 9.42 dB extracted.
+
 The project's own rows (design review, `doc/design_review.rst`), CI-f345552:
 
 | Row | Limit | Figure |

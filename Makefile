@@ -51,14 +51,13 @@ logic: vvp
 	vvp -n build/logic/pa_cal_tb.vvp | tee build/logic/pa_cal_tb.log
 	@grep -q '^failures = 0$$' build/logic/pa_cal_tb.log
 
-# Print the figure of bench logic_bench, `failures = N`: the bench's own
-# $fatal on failed checks is not a crash here, a missing figure is
+# Print the figure of bench logic_bench, `failures = N`, alone: the
+# bench's own $fatal on failed checks is not a crash here, a missing figure is
 logic-figures:
 	@mkdir -p build/logic
 	@iverilog -g2012 -s pa_cal_tb -o build/logic/pa_cal_tb.vvp tests/pa_cal_tb.sv rtl/pa_cal.sv
 	@-vvp -n build/logic/pa_cal_tb.vvp > build/logic/figures.log 2>&1
-	@cat build/logic/figures.log
-	@grep -q '^failures = [0-9][0-9]*$$' build/logic/figures.log
+	@grep '^failures = [0-9][0-9]*$$' build/logic/figures.log
 
 # Sign off the drawn core, then the amplifier on it
 signoff: netlist vvp core-layout

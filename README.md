@@ -61,8 +61,13 @@ FAIL**, on three items: the kick row at fast_cold, not yet in
 `signoff/pending` then (it is now), and both planted faults, whose benches
 stopped instead of printing a failing figure (mended since: the logic
 bench prints its failures whatever their count, and the cold-start runner
-keeps what was printed when DONE never rises). The design simulated is the
-same as at the commit you have. Every row is on
+keeps what was printed when DONE never rises). A second run, CI-a669b8a
+(44 min 24 s wall, 141 min user CPU), ended the same but for the replica
+fault, now caught, and the logic fault, whose bench still echoed the
+Icarus bench's FATAL line; the figure target now prints `failures = N`
+alone (checked by hand on the patched copy: `failures = 20`, exit 0), but
+no whole CI has run on that last change. The design simulated is the same
+as at the commit you have. Every row is on
 the extracted `pa_cell` and `pa_ref`; the H-trees are the drawn straps'
 inductances from a microstrip formula. "Worst" is over the five corners (tt;
 slow_cold, slow_hot: ss, wcs, 1.9 V; fast_cold, fast_hot: ff, bcs, 2.1 V;

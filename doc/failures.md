@@ -267,6 +267,14 @@ unless a scratch run is named; figures from scratch runs are marked so.
 37. **The input pair had 47 mV of saturation margin at slow_hot** with W/L
     400 cascodes (bench `cmp_dc`). Fix: W/L 600: 65 mV.
 
+38. **The core's MAG at tt had no operating point** (bench `mag`, since the
+    core was extracted; CI-f345552 and CI-a669b8a both printed no value and
+    the row went unread). Cause: the bench's ideal 0.600 mA source drove
+    Qref's collector far above VCC in the first iterations, and the HBTs'
+    self-heating read NaN; gmin, source stepping and the transient
+    fallback all failed. Fix: the stand-in source has 0.1 V of compliance
+    below VCC (24.76 dB at tt, 22.63 dB at slow_hot, runs of 2026-12-22).
+
 ## Open (listed in signoff/pending)
 
 - The 2 x 2 block of the core is a floor plan for its straps' lengths; its

@@ -19,7 +19,8 @@
 #     the decay is from the larger of the first two to the last, since a
 #     well-damped kick has fallen to the solver's floor (1 pV) by 3 ns.
 # Large-signal setting under drive: gear, 0.2 ps step, reltol 1e-4 (tool
-# notes); with no drive 1 ps and the default tolerance.
+# notes); with no drive 1 ps and the default tolerance. KLU: the driven run
+# costs 2.6 times less CPU than with Sparse 1.3, the waveform the same to 1 nV.
 # Prints kick_decay_db (the lesser of the two runs' decays, dB; a growing
 # tone gives a negative figure) and, for
 # the record, each run's tone and decay.
@@ -37,10 +38,10 @@ set node xdut.xcore.xs1.[bench::finger_midpoint]
 proc run {name vs kick} {
     global code node
     if {$vs > 0} {
-        set opt ".option method=gear reltol=1e-4"
+        set opt ".option method=gear reltol=1e-4 klu"
         set tmax 0.2p
     } else {
-        set opt ".option method=gear"
+        set opt ".option method=gear klu"
         set tmax 1p
     }
     set data [file join $bench::dir $name.txt]

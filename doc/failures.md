@@ -275,6 +275,16 @@ unless a scratch run is named; figures from scratch runs are marked so.
     fallback all failed. Fix: the stand-in source has 0.1 V of compliance
     below VCC (24.76 dB at tt, 22.63 dB at slow_hot, runs of 2026-12-22).
 
+39. **KLU everywhere broke three operating points.** ngspice's KLU solver
+    cut a driven 73 GHz transient's CPU by 2.6 times (the same waveform to
+    1 nV, cal and sp at tt unchanged), but as the solver of every deck it
+    found singular matrices in the operating points of sp and loop at
+    slow_hot and of dac_margin at slow_cold (CI-5f31312, a run that did
+    not count). Fix: Sparse 1.3 stays the default; the driven transients
+    (kick, and the drive of agree and compress) ask for KLU in their decks.
+    KLU moved kick_decay at fast_cold from 8.35 to 9.43 dB: the growing
+    mode starts from round-off.
+
 ## Open (listed in signoff/pending)
 
 - The 2 x 2 block of the core is a floor plan for its straps' lengths; its

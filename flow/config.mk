@@ -1,0 +1,44 @@
+# pa_cal flow settings
+#
+# ORFS design configuration of the calibration SAR (rtl/pa_cal.sv) on
+# ihp-sg13g2, at 50 MHz, timed at the slow and fast Liberty corners.
+# flow/run.sh passes it as DESIGN_CONFIG, with WORK_HOME under build/flow.
+
+# Locate the project from this file
+PROJECT_DIR := $(abspath $(dir $(DESIGN_CONFIG))/..)
+
+# Name the design and its sources
+export DESIGN_NAME = pa_cal
+export DESIGN_NICKNAME = pa_cal
+export PLATFORM = ihp-sg13g2
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/pa_cal.sv
+export SDC_FILE = $(PROJECT_DIR)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Time both Liberty corners in every OpenROAD step (the kit's 1.08 V, 125 C
+# and 1.32 V, -40 C views); synthesis maps on the typical view
+export CORNERS = slow fast
+
+# Keep two threads
+export NUM_CORES = 2
+
+# Size the core: about 40 cells, so the core is set by the power rings'
+# margin and the PDN stripes, not by the cells
+export CORE_UTILIZATION = 25
+export CORE_ASPECT_RATIO = 1
+export PLACE_DENSITY = 0.60
+
+# Repair hold with margin at both corners after the tree and routing
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT = 100
+
+# Build the clock tree within Liberty's fanout limit of 8
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Fill with filler cells only: decaps placed after routing are not clean
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Fill metal density, for the final DRC
+export USE_FILL = 1

@@ -234,6 +234,20 @@ proc model::forced_core {heat} {
     return [join $out \n]
 }
 
+# The forced core's sources: base vbb (its value or waveform vb), cout at
+# vdd, the CB rail at vcb, the replica and Qref off.
+proc model::forced_rig {vcb vb} {
+    return "xcore brf brep vcb vcbr cout crep qb qc 0 pa_core
+vbb brf 0 $vb
+vco cout 0 {vdd}
+vcbs vcb 0 $vcb
+vrep brep 0 0
+vcbrs vcbr 0 0
+vcrep crep 0 {vdd}
+vqb qb 0 0
+vqc qc 0 {vdd}"
+}
+
 # ---- 4. the DC family ----
 # Collector current into cout and base current out of brf over a grid of
 # base voltage vb (forced behind the ballasts) and collector voltage vc, the
@@ -253,15 +267,7 @@ proc model::family {vcb vb_lo vb_hi nvb vc_lo vc_hi nvc} {
 .param dtf=$dt
 .include $root/spice/coil.spice
 .include $root/spice/pa_core.spice
-xcore brf brep vcb vcbr cout crep qb qc 0 pa_core
-vbb brf 0 0.9
-vco cout 0 {vdd}
-vcbs vcb 0 $vcb
-vrep brep 0 0
-vcbrs vcbr 0 0
-vcrep crep 0 {vdd}
-vqb qb 0 0
-vqc qc 0 {vdd}
+[forced_rig $vcb 0.9]
 .control
 set num_threads=1
 dc vbb $vb_lo [expr {$vb_hi + 0.5*$svb}] $svb vco $vc_lo [expr {$vc_hi + 0.5*$svc}] $svc
@@ -308,15 +314,7 @@ proc model::thermal_tau {vcb vb0} {
 .param dtf=0
 .include $root/spice/coil.spice
 .include $root/spice/pa_core.spice
-xcore brf brep vcb vcbr cout crep qb qc 0 pa_core
-vbb brf 0 pwl(0 $vb0 1n $vb0 1.01n [expr {$vb0 + 0.002}])
-vco cout 0 {vdd}
-vcbs vcb 0 $vcb
-vrep brep 0 0
-vcbrs vcbr 0 0
-vcrep crep 0 {vdd}
-vqb qb 0 0
-vqc qc 0 {vdd}
+[forced_rig $vcb "pwl(0 $vb0 1n $vb0 1.01n [expr {$vb0 + 0.002}])"]
 .control
 set num_threads=1
 tran 10p 80n 0 20p

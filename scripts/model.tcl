@@ -386,20 +386,6 @@ proc model::vb_at {rows nvb nvc vc i} {
     return [expr {(1-$fy)*[lindex $out 0] + $fy*[lindex $out 1]}]
 }
 
-# The family's base current at (vb, vc).
-proc model::ib_at {rows nvb nvc vb vc} {
-    set vb0 [lindex $rows 0 0]; set dvb [expr {[lindex $rows 1 0] - $vb0}]
-    set vc0 [lindex $rows 0 1]; set dvc [expr {[lindex $rows $nvb 1] - $vc0}]
-    set x [expr {($vb - $vb0)/$dvb}]; set y [expr {($vc - $vc0)/$dvc}]
-    set i [expr {min(max(int(floor($x)), 0), $nvb - 2)}]; set fx [expr {$x - $i}]
-    set j [expr {min(max(int(floor($y)), 0), $nvc - 2)}]; set fy [expr {$y - $j}]
-    set k [expr {$j*$nvb + $i}]
-    foreach n {a b c d} kk [list $k [expr {$k+1}] [expr {$k+$nvb}] [expr {$k+$nvb+1}]] {
-        set $n [lindex $rows $kk 3]
-    }
-    return [list [expr {(1-$fy)*((1-$fx)*$a + $fx*$b) + $fy*((1-$fx)*$c + $fx*$d)}]]
-}
-
 # The family's collector current and its slope in vb at (vb, vc).
 proc model::ic_at {rows nvb nvc vb vc} {
     set vb0 [lindex $rows 0 0]; set dvb [expr {[lindex $rows 1 0] - $vb0}]

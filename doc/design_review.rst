@@ -6,7 +6,7 @@ test or run that shows it closed, and its status. Severity: *high* would
 ship a part that fails a binding row or does not work; *medium* costs
 margin or hides a fault; *low* is a measurement or documentation fault.
 Rows of ``signoff/eband_pa.toml`` that are not locked are the project's
-own. Figures are from the CI run named in the README's table (CI-f345552: both
+own. Figures are from the CI run named in the README's table (CI-6e4d409: both
 sign-off runs inside ``make test``), on the extracted core, unless another
 run is named.
 
@@ -63,8 +63,8 @@ First review (R1-R10)
      - the Icarus test (bench ``logic_bench``) with targets at and past both
        range ends; the planted fault ``tests/faults/cal_err_dropped.patch``
        (the range-end check removed) must fail ``logic_bench``
-     - closed in the logic: 0 failures; the planted fault's bench stopped
-       instead of printing its failures in CI-f345552 (mended since)
+     - closed in the logic: 0 failures; the planted fault caught in
+       CI-6e4d409
    * - R8
      - CB breakdown and avalanche under drive
      - high

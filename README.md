@@ -53,21 +53,14 @@ the bias loop sees one load in every mode.
 
 ## Results
 
-Figures from one run, named **CI-f345552** below: `.ci/run` on a clean clone
-of commit f345552 with an empty HOME, 2026-12-22 04:38-05:26. Its `signoff
+Figures from one run, named **CI-6e4d409** below: `.ci/run` on a clean clone
+of commit 6e4d409 with an empty HOME, 2026-12-22 14:49-15:13. Its `signoff
 run signoff/pa_cell.toml` ended **SIGNOFF PASS** (DRC, LVS and extraction of
 the drawn core). Its `signoff run signoff/eband_pa.toml` ended **SIGNOFF
-FAIL**, on three items: the kick row at fast_cold, not yet in
-`signoff/pending` then (it is now), and both planted faults, whose benches
-stopped instead of printing a failing figure (mended since: the logic
-bench prints its failures whatever their count, and the cold-start runner
-keeps what was printed when DONE never rises). A second run, CI-a669b8a
-(44 min 24 s wall, 141 min user CPU), ended the same but for the replica
-fault, now caught, and the logic fault, whose bench still echoed the
-Icarus bench's FATAL line; the figure target now prints `failures = N`
-alone (checked by hand on the patched copy: `failures = 20`, exit 0), but
-no whole CI has run on that last change. The design simulated is the same
-as at the commit you have. Every row is on
+OPEN**: every item passed but the rows listed in `signoff/pending` (the
+kick row at fast_cold, and the model, agree and flow rows, whose benches
+were not in that run), and both planted faults were caught. Only SIGNOFF
+PASS is a sign-off. Every row is on
 the extracted `pa_cell` and `pa_ref`; the H-trees are the drawn straps'
 inductances from a microstrip formula. "Worst" is over the five corners (tt;
 slow_cold, slow_hot: ss, wcs, 1.9 V; fast_cold, fast_hot: ff, bcs, 2.1 V;
@@ -91,7 +84,7 @@ slow_cold, slow_hot: ss, wcs, 1.9 V; fast_cold, fast_hot: ff, bcs, 2.1 V;
 | Cell's peak current while DONE is low (own row) | <= 0.5 mA | 0.145 mA | 0.153 mA (slow_cold) | met |
 | Cell's peak in the 200 ns after DONE (own row) | <= 1.1 x final | 1.005 | 1.006 (fast_cold seed 22) | met |
 | Brown-out: Iq after the new search; cell while POR_N low (own rows, tt) | 6 %; 0.5 mA | 1.04 %; 0.140 mA | - | met |
-| Kick decay, idle and +4 dBm (own row, tt and fast_cold) | >= 20 dB | see pending | 8.4 dB (fast_cold, +4 dBm) | **missed** (pending) |
+| Kick decay, idle and +4 dBm (own row, tt and fast_cold) | >= 20 dB | 54.6 dB | 9.43 dB (fast_cold, +4 dBm) | **missed** (pending) |
 | OP1dB at 73 GHz (model) | >= 5 dBm | - | - | not built (pending) |
 | Model against stepped transient | within 1 dB | - | - | not built (pending) |
 | Saturated output power; PAE at OP1dB (stretch) | >= 8 dBm; >= 10 % | - | - | not built (pending) |
@@ -103,7 +96,7 @@ which carries no wiring capacitance once the layout exists, the same
 networks give 5.21 dB at slow_hot (`signoff sim ... sp --corner slow_hot
 --schematic`, run of 2026-12-22 05:43), against 9.42 dB extracted.
 
-The project's own rows (design review, `doc/design_review.rst`), CI-f345552:
+The project's own rows (design review, `doc/design_review.rst`), CI-6e4d409:
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -137,9 +130,9 @@ and the comparator reference's settling at 80 ns (settled at 90 ns;
 calibration there still ends within 0.72 %).
 
 CI's time: `.ci/run` prints the wall time of `make test` and the CPU time of
-all it ran. CI-f345552, on 8 cores with other simulations beside it: 47 min
-41 s wall, 129 min of user and 1 min of system CPU; the two kick runs (about
-30 min each, one core each) set the wall time.
+all it ran. CI-6e4d409, on 8 cores with other simulations beside it: 23 min
+40 s wall, 79.6 min of user and 0.6 min of system CPU; the kick's driven
+runs (KLU, about 6 min each) set the wall time.
 
 ## Set-up and the two commands
 

@@ -5,8 +5,12 @@
 #   make corners  every row of the amplifier at the five corners
 #   make core     draw the core, DRC, LVS, extraction, then sp, cal and mag on it
 #   make crossings  the blocks' shortest benches between the corners (outside CI)
-# The specification's other targets (cal, model, compress, datasheet) are
-# not built yet: each stops with that word and stands in signoff/pending.
+#   make cal      the logic's bench on the bias-loop model, 1000 seeds, the flow
+#   make model    fit the model at the five corners, then agree at tt
+#   make flow     the OpenROAD flow of pa_cal and its figures
+#   make datasheet  doc/datasheet.md and its plots from the last sign-off run
+# The specification's other target, compress, is not built yet: it stops
+# with that word and stands in signoff/pending.
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -17,7 +21,7 @@ CONFIG := signoff/eband_pa.toml
 JOBS ?= $(shell nproc)
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist vvp typ test tcltest logic logic-figures signoff corners core crossings cal model compress datasheet clean
+.PHONY: all netlist vvp typ test flow tcltest logic logic-figures signoff corners core crossings cal model compress datasheet clean
 all: typ
 
 # Netlist the leaves from cells/*.sch
@@ -37,6 +41,12 @@ build/pa_cal.vvp: rtl/pa_cal_cosim.sv rtl/pa_cal.sv
 # The drawn core (core-draw, core-layout, core-plot)
 include layout/core.mk
 
+# The OpenROAD flow of pa_cal (flow)
+include flow/flow.mk
+
+# The logic's bench on the bias-loop model (cal-bench, cal-seeds)
+include model/cal.mk
+
 # Run the main job: cal and sp at tt on the extracted core
 typ: netlist vvp core-draw
 	signoff sim $(CONFIG) cal --corner tt -j $(JOBS)
@@ -45,18 +55,15 @@ typ: netlist vvp core-draw
 tcltest:
 	tclsh tests/all.tcl
 
-logic: vvp
-	@mkdir -p build/logic
-	iverilog -g2012 -s pa_cal_tb -o build/logic/pa_cal_tb.vvp tests/pa_cal_tb.sv rtl/pa_cal.sv
-	vvp -n build/logic/pa_cal_tb.vvp | tee build/logic/pa_cal_tb.log
+# The logic's self-checking bench, compiled once by model/cal.mk's rule
+logic: vvp $(LOGIC_TB)
+	vvp -n $(LOGIC_TB) | tee build/logic/pa_cal_tb.log
 	@grep -q '^failures = 0$$' build/logic/pa_cal_tb.log
 
 # Print the figure of bench logic_bench, `failures = N`, alone: the
 # bench's own $fatal on failed checks is not a crash here, a missing figure is
-logic-figures:
-	@mkdir -p build/logic
-	@iverilog -g2012 -s pa_cal_tb -o build/logic/pa_cal_tb.vvp tests/pa_cal_tb.sv rtl/pa_cal.sv
-	@-vvp -n build/logic/pa_cal_tb.vvp > build/logic/figures.log 2>&1
+logic-figures: $(LOGIC_TB)
+	@-vvp -n $(LOGIC_TB) > build/logic/figures.log 2>&1
 	@grep '^failures = [0-9][0-9]*$$' build/logic/figures.log
 
 # Sign off the drawn core, then the amplifier on it
@@ -84,7 +91,23 @@ crossings: netlist vvp core-draw
 	  signoff sim signoff/crossings.toml $$b --corner $$c --samples 0 -j $(JOBS) \
 	    --out build/signoff/crossings/$$c.$$b | grep -v '^row ' || exit 1; done; done
 
-cal model compress datasheet:
+# Fit the model on the extracted core at every corner, then compare it
+# with the transistors at tt (bench agree, about 40 min of CPU)
+model: netlist vvp core-draw
+	signoff sim $(CONFIG) model -j $(JOBS)
+	signoff sim $(CONFIG) agree --corner tt -j $(JOBS)
+
+# Assemble doc/datasheet.md from the last sign-off run (make signoff or
+# make test) and the recorded sweeps; RUN_NAME names that run
+RUN_NAME ?= the sign-off run in build/signoff/eband_pa (commit $(shell git rev-parse --short HEAD), $(shell date -u -r build/signoff/eband_pa +%F 2>/dev/null))
+datasheet: cal-seeds
+	tclsh scripts/datasheet.tcl build/signoff/eband_pa "$(RUN_NAME)"
+
+# Run the logic's whole bench on the bias-loop model, the model's seeds at
+# the five corners, then the OpenROAD flow
+cal: cal-bench cal-seeds flow
+
+compress:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

@@ -11,6 +11,7 @@
 * the sum of its eight CB collectors (device probes: no meter in the IP).
 * Prints:
 *   iq_err_pct        100*|Iq_final - 24.0 mA|/24.0 mA, Iq_final the mean over the last 200 ns
+*   iq_dev_pct        the same, signed (for a sigma over the seeds)
 *   iq_precal_err_pct the same for (N/Nr)*Irep = 5*Irep at the reset code, the mean over
 *                     the 40 ns before the first decision (code[3] rises first there)
 *   cal_cycles        (t_settled - tpor)/20 ns; t_settled the later of DONE's rise and Iq's
@@ -48,6 +49,7 @@ let ta = tstopv - 200e-9
 let tfin = tstopv - 1e-9
 meas tran iqf avg iq from=$&ta to=$&tstopv
 let iq_err_pct = 100*abs(iqf - 24.0e-3)/24.0e-3
+let iq_dev_pct = 100*(iqf - 24.0e-3)/24.0e-3
 * reset code: the 40 ns before the first decision
 meas tran tdec when v(xdut.d3)=$&vhalf rise=$&nrisev
 let tpre = tdec - 40e-9
@@ -66,7 +68,7 @@ meas tran c0 find v(xdut.d0) at=$&tfin
 let cal_code = 16*(c4 gt vhalf) + 8*(c3 gt vhalf) + 4*(c2 gt vhalf) + 2*(c1 gt vhalf) + (c0 gt vhalf)
 meas tran errf find v(cal_err) at=$&tfin
 let cal_err_flag = errf gt vhalf
-print iq_err_pct iq_precal_err_pct pdc_mw cal_code cal_err_flag
+print iq_err_pct iq_dev_pct iq_precal_err_pct pdc_mw cal_code cal_err_flag
 * DONE and what follows it: if DONE never rises these fail, and nothing
 * below is printed
 meas tran tdone when v(done)=$&vhalf rise=$&nrisev

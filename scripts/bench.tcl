@@ -55,6 +55,8 @@ proc bench::value {out name} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $out -> v] || ![string is double -strict $v]} {
         error "$who: no value of $name"
     }
+    # refuse nan and inf, which Tcl reads as doubles
+    if {$v != $v || abs($v) == Inf} { error "$who: $name = $v is not a finite number" }
     return $v
 }
 

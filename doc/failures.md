@@ -285,6 +285,17 @@ unless a scratch run is named; figures from scratch runs are marked so.
     KLU moved kick_decay at fast_cold from 8.35 to 9.43 dB: the growing
     mode starts from round-off.
 
+40. **A Cb drawn at a tenth of its size broke the core's layout**, so it
+    could not serve as the planted slip that moves the model. layout/pa_core.tcl
+    draws each Cb from `cb_w`, but its top-plate strap and the TopMetal1
+    spacing assume 11.5 um: at 3.64 um LVS found 12 top plates open and
+    DRC 13 TM1.b markers, and the model bench's operating point did not
+    converge. The planted slip is the output choke's decimal point instead
+    (156 pH for 15.6 pH: OP1dB 1.24 dBm at slow_hot, run of 2026-12-22).
+    A DC block at a hundredth of its size, tried first, raised OP1dB at
+    slow_hot from 6.05 to 7.09 dBm and the gain from 10.2 to 11.3 dB: the
+    output network is not at its optimum for slow_hot.
+
 ## Open (listed in signoff/pending)
 
 - The 2 x 2 block of the core is a floor plan for its straps' lengths; its

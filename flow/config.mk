@@ -28,6 +28,14 @@ export CORE_UTILIZATION = 25
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.60
 
+# Widen the margin around the core from the kit's 17.5 um to 37.5 um. The
+# kit's global density rules (Activ and Metal1 to Metal5 35 %, TopMetal
+# 25 %) are judged on the block's own outline; the rows hold about 26 %
+# Activ and take no Activ fill, so only a filled margin brings the die to
+# 35 %. At 37.5 um all but TopMetal2 pass (24.2 %); at 42.5 and 50 um all
+# but Metal3 (34.7 % at 50 um: its fill in the margin reaches 32 %)
+export CORE_MARGIN = 37.5
+
 # Repair hold with margin at both corners after the tree and routing
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
@@ -40,5 +48,10 @@ export CTS_BUF_DISTANCE = 100
 # Fill with filler cells only: decaps placed after routing are not clean
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# Fill metal density, for the final DRC
+# Fill Metal1 to Metal5 in the core denser than the platform's fill.json:
+# 5 x 2, 3 x 1 and 1 x 1 um shapes, 0.6 um apart and from drawn metal (the
+# kit's rules: 1 to 5 um wide, 0.42 um apart). flow/run.sh then fills the
+# rest of the die with the kit's own filler (flow/fill.py). The platform's
+# config, read after this file, sets FILL_CONFIG outright: hence override
 export USE_FILL = 1
+override export FILL_CONFIG = $(PROJECT_DIR)/flow/fill.json

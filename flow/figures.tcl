@@ -4,7 +4,8 @@
 # figures from the flow's own reports:
 #   setup_slack_ns    worst setup slack after routing, both corners
 #   hold_slack_ns     worst hold slack after routing, both corners
-#   drc_violations    the detailed router's count plus the final DRC's
+#   drc_violations    the detailed router's count plus the final DRC's,
+#                     on the final GDS with the kit's fill merged in
 #   logic_power_mw    the final power report, the larger of the two corners
 #
 #   tclsh flow/figures.tcl              run the flow, then read it
@@ -109,6 +110,15 @@ proc router_violations {logdir repdir} {
     return $n
 }
 
+# Check that the final GDS holds the fill cell of flow/fill.py: the flow's
+# merge log names it
+proc fill_merged {logdir} {
+    set pattern {Merging 'PA_CAL_FILL' as child of 'pa_cal'}
+    if {[string first $pattern [slurp $logdir/6_1_merge.log]] < 0} {
+        error "6_1_merge.log: the fill cell PA_CAL_FILL was not merged"
+    }
+}
+
 # Count the final DRC's markers (KLayout, the flow's deck on 6_final.gds) by
 # rule; the flow's own count must match
 proc final_drc {repdir} {
@@ -152,6 +162,7 @@ proc figures {work} {
         agree $what $value [dict get $metrics $key]
     }
     set router [router_violations $logdir $repdir]
+    fill_merged $logdir
     lassign [final_drc $repdir] final rules
     set power [corner_power $rpt]
     set pmax 0.0

@@ -296,6 +296,44 @@ unless a scratch run is named; figures from scratch runs are marked so.
     slow_hot from 6.05 to 7.09 dBm and the gain from 10.2 to 11.3 dB: the
     output network is not at its optimum for slow_hot.
 
+41. **Model dies ended past half a step from the target** (14 of 100 in
+    the logic's bench on the bias-loop model). Cause: the comparator takes
+    36-48 ns at 0.1 % of overdrive against the 35 ns from a code step to
+    the logic's sample less the replica's response, so an overdrive under
+    0.13-0.19 % of the trip (ov_hold, fitted at each corner) keeps the last
+    answer; the first cut of the model also held a placeholder ov_hold.
+    Fix: ov_hold is fitted; the bench explains each such die by its
+    unresolved answer and lists it as a miss (13 dies, `make cal-bench`);
+    over 1000 seeds 9-12 % of dies end up to 0.66 step away, about 0.23 %
+    of Iq. With an ideal comparator none of 5000 dies does.
+42. **CI's 10 seeds understate the tracking error.** r3_tracking_sigma reads
+    0.75 % at tt and 1.12 % at fast_cold over seeds 1-10; 100 transistor
+    seeds give 1.10 % and 1.63 % (scratch runs, amplifier held at code 16),
+    and the bias-loop model over 1000 seeds 1.17 % and 1.75 %. Fix: the
+    model's rows over 1000 seeds and a 30-seed row at fast_cold.
+43. **The tracking budget is missed at fast_cold**: 1.75 % on the model, 1.63 %
+    on 100 transistor seeds, against the architecture's 1.6 %. Cause: the
+    ballast's x = 2.52 there gives an area exponent of 0.45; the
+    architecture's own product, 2.7 x 0.74 x 0.84, is 1.68 %. Open: 3 of
+    1000 model dies there end past 6 % (worst 6.81 %, seed 252).
+44. **A die beyond the DAC's span**: model seed 603 at fast_cold ends on code
+    0 with CAL_ERR. Cause: Qref's area draw of 0.62 (3.8 sigma) and a DAC
+    gain 2.8 % high put Iq before calibration 26.9 % high, past the +-25 %
+    span; Qref is one finger. Open: more fingers in Qref, or a wider span.
+
+45. **The routed pa_cal fails the kit's global density rules** (bench
+    `logic_flow`: 13 markers, all of them AFil, GFil, Mn.j/k and MnFil).
+    Cause: the rules are judged on the block's own outline; the rows hold
+    about 26 % Activ and take no Activ fill, and the flow fills metal in
+    the core only. Attempts, each a run of `tclsh flow/figures.tcl` of
+    2026-12-22: (1) the kit's filler over the die (flow/fill.py, through a
+    temporary EdgeSeal frame), denser metal fill in the core and a 37.5 um
+    core margin: 1 marker, TM2.c/d (TopMetal2 24.2 % against 25 %); (2) a
+    50 um margin: 1 marker, M3.j/k (Metal3 34.7 % against 35 %: the kit's
+    Metal3 pattern reaches 32 % in the margin, so a larger die lowers it);
+    (3) a 42.5 um margin: 1 marker, M3.j/k. Kept: (1), the smallest die.
+    Open: the global rules are a chip's, met with the chip's fill.
+
 ## Open (listed in signoff/pending)
 
 - The 2 x 2 block of the core is a floor plan for its straps' lengths; its

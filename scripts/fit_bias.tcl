@@ -220,10 +220,10 @@ vcc c 0 $vcout
     return $r
 }
 
-# 3. The comparator alone: {ithr_ma rs_ohm iref_ua}
-proc fit_bias::cmp_trip {} {
+# The comparator alone on the bench's IREF mirror, Irep a source of WAVE
+proc fit_bias::cmp_rig {title wave} {
     variable root
-    set deck "fit_bias: the comparator's trip at DC
+    return "fit_bias: $title
 .include \"$bench::header\"
 .include \"$bench::netlist\"
 vvcc vcc 0 {vdd}
@@ -232,8 +232,13 @@ vrs vrs 0 {vdd}
 .include $root/benches/iref_src.spice
 vmi iref irefc 0
 vib ibias 0 {vdd-0.9}
-irep crep 0 dc 4.8m
-xcmp vcc vddl irefc crep ibias out 0 cmp
+irep crep 0 $wave
+xcmp vcc vddl irefc crep ibias out 0 cmp"
+}
+
+# 3. The comparator alone: {ithr_ma rs_ohm iref_ua}
+proc fit_bias::cmp_trip {} {
+    set deck "[cmp_rig {the comparator's trip at DC} {dc 4.8m}]
 .csparam vhalf={vlogic/2}
 .control
 set num_threads=1
@@ -257,7 +262,6 @@ print ithr_ma rs_ohm iref_ua
 # 1.4 % (a code) beyond the trip to ov short of it, each way, for each ov
 # of ovs (over the trip). Returns a list {ov fall rise} (s).
 proc fit_bias::cmp_delays {ithr_ma ovs} {
-    variable root
     set thr [expr {$ithr_ma*1e-3}]
     set pwl "0 [expr {$thr*1.014}]"
     set meas ""
@@ -266,27 +270,17 @@ proc fit_bias::cmp_delays {ithr_ma ovs} {
     foreach ov $ovs {
         append pwl " $t [expr {$thr*1.014}] [expr {$t + 1e-9}] [expr {$thr*(1 - $ov)}]"
         append meas "meas tran f$i when v(out)=\$&v5 fall=1 td=$t\nlet df$i = f$i - $t\nprint df$i\n"
-        set t [expr {$t + 0.5e-6}]
+        set t [expr {$t + 0.25e-6}]
         append pwl " $t [expr {$thr*(1 - $ov)}] [expr {$t + 1e-9}] [expr {$thr*0.986}]"
-        set t [expr {$t + 0.5e-6}]
+        set t [expr {$t + 0.25e-6}]
         append pwl " $t [expr {$thr*0.986}] [expr {$t + 1e-9}] [expr {$thr*(1 + $ov)}]"
         append meas "meas tran r$i when v(out)=\$&v5 rise=1 td=$t\nlet dr$i = r$i - $t\nprint dr$i\n"
-        set t [expr {$t + 0.5e-6}]
+        set t [expr {$t + 0.25e-6}]
         append pwl " $t [expr {$thr*(1 + $ov)}] [expr {$t + 1e-9}] [expr {$thr*1.014}]"
-        set t [expr {$t + 0.5e-6}]
+        set t [expr {$t + 0.25e-6}]
         incr i
     }
-    set deck "fit_bias: the comparator's delay at small overdrives
-.include \"$bench::header\"
-.include \"$bench::netlist\"
-vvcc vcc 0 {vdd}
-vvddl vddl 0 {vlogic}
-vrs vrs 0 {vdd}
-.include $root/benches/iref_src.spice
-vmi iref irefc 0
-vib ibias 0 {vdd-0.9}
-irep crep 0 pwl($pwl)
-xcmp vcc vddl irefc crep ibias out 0 cmp
+    set deck "[cmp_rig {the comparator's delay at small overdrives} "pwl($pwl)"]
 cl out 0 10f
 .csparam v5={vlogic/2}
 .control

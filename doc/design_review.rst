@@ -38,8 +38,10 @@ First review (R1-R10)
      - The tracking budget was one sigma at tt
      - high
      - ``iq_after_cal_mismatch`` (locked, 10 seeds, five corners),
-       ``iq_after_cal_30`` (30 seeds at fast_cold), ``r3_tracking_sigma``
-     - closed: worst of 50 seeds 1.87 % (fast_hot, seed 4); 30 seeds at fast_cold 4.25 % (seed 14); tracking sigma 0.45-1.12 %
+       ``iq_after_cal_30`` (30 seeds at fast_cold), ``r3_tracking_sigma``;
+       the bias loop's model over 1000 seeds (bench ``cal_model``, rows
+       ``model_track_sigma``, ``model_iq_sigma``)
+     - closed for the rows: worst of 50 seeds 1.87 % (fast_hot, seed 4); 30 seeds at fast_cold 4.25 % (seed 14). The budget is not: the model's tracking sigma is 1.75 % at fast_cold against 1.6 % (1.63 % on 100 transistor seeds), and 3 of its 1000 dies there end past 6 % (pending: model_track_sigma)
    * - R4
      - The base ballast damps nothing from 1 to 200 GHz
      - high
@@ -69,13 +71,17 @@ First review (R1-R10)
      - CB breakdown and avalanche under drive
      - high
      - push-pull rails (``cb_sink``, ``cb_sink_r`` >= 100 uA); the
-       transient at fast_hot and Psat waits for ``make compress``
-     - open (``signoff/pending``: review_r8)
+       compression sweep at fast_hot and Psat (``make compress``, run of
+       2026-12-22, ``doc/compress.md``)
+     - measured: at Psat the CB device's Vce peaks at 2.27 V (past vce_max 1.6 V), Vcb at 1.68 V; the CB base current stays forward (2.64 uA); the vcb rail sags 103 mV. The overstress is reported, not designed out
    * - R9
      - The model's AM-AM came from a DC transfer that sees Rb
      - high
-     - ``make model``
-     - open (``signoff/pending``: review_r9)
+     - ``make model``: the DC family with the bases forced behind the
+       ballast, the slow bias and thermal states; ``model_vs_transient``
+       (bench ``agree``) with the cell's current against drive beside the
+       model's
+     - closed for OP1dB: 0.14 dB from the transistors at tt, settled. Open for the dynamics: over 12-13 ns the model reads 1.21 dB higher, and its current falls with drive where the transistors' rises (failure note 47)
    * - R10
      - Comparator offset had no size behind it
      - medium
@@ -177,19 +183,20 @@ Second round (S1-S15)
      - An odd mode under drive
      - high
      - ``kick_decay`` (bench ``kick``, tt and fast_cold, idle and +4 dBm)
-     - open: met at tt and idle at fast_cold; at fast_cold under +4 dBm the pairs' mode still grows (8.4 dB from the kick); three attempts recorded in the failure notes and ``signoff/pending``
+     - open: met at tt and idle at fast_cold; at fast_cold under +4 dBm the pairs' mode still grows (9.43 dB, CI-6e4d409); three attempts recorded in the failure notes and ``signoff/pending``. At fast_hot and Psat the seeded kick decays by 40.0 dB (``make compress``)
    * - S10
      - The load line, and the gain it costs
      - high
      - networks searched on the extracted core at five corners with the
        collector manifold in; ``gain_73ghz`` at slow_hot
-     - closed for gain: 9.42 dB at slow_hot, load line 40 ohm at the collectors in the search; OP1dB waits for the model (pending: op1db)
+     - closed: 9.42 dB at slow_hot, load line 40 ohm at the collectors in the search; the model's OP1dB 6.05 dBm at slow_hot, its worst corner
    * - S11
      - Large-signal figures depend on the Newton tolerance
      - medium
-     - the kick bench runs gear, 0.2 ps, reltol 1e-4; the agree bench's
-       check run waits for ``make model``
-     - open for the agree bench (pending: model_vs_transient)
+     - every driven bench runs gear, 0.2 ps, reltol 1e-4; bench
+       ``agree_check`` (``make model``) runs the amplitude nearest
+       compression at 0.1 ps and reltol 1e-5
+     - closed: 0.038 dB over 12-13 ns at Pin -4.66 dBm (run of 2026-12-22); each amplitude runs 13 ns
    * - S12
      - Switching a base feed moves the loop's second pole
      - high

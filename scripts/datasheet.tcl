@@ -182,6 +182,7 @@ if {![regsub {(\nlet irep = [^\n]*\n)} $text "\\1set wr_singlescale\nlet code = 
 # run beside the kit's .spiceinit, which loads its compiled device models
 set f [open [file join $work cal_wave.sp] w]; puts -nonewline $f $text; close $f
 file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $work
+set env(PDK) ihp-sg13g2
 set here [pwd]
 cd $work
 set rc [catch {exec ngspice -b cal_wave.sp > cal_wave.log 2>@1} err]

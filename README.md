@@ -8,7 +8,9 @@ power fingers and onto eight replica fingers; a continuous-time comparator
 holds the replica's current against your 25 uA reference; a SAR search in
 SystemVerilog picks the code, raises DONE, and DONE turns the amplifier on.
 The power core (`pa_cell`, `pa_ref`) is drawn, and every row below is judged
-on its extracted netlist.
+on its extracted netlist. OP1dB, Psat and PAE come from a real-number
+SystemVerilog model fitted on that extracted core at each corner; its
+datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -85,11 +87,13 @@ slow_cold, slow_hot: ss, wcs, 1.9 V; fast_cold, fast_hot: ff, bcs, 2.1 V;
 | Cell's peak in the 200 ns after DONE (own row) | <= 1.1 x final | 1.005 | 1.006 (fast_cold seed 22) | met |
 | Brown-out: Iq after the new search; cell while POR_N low (own rows, tt) | 6 %; 0.5 mA | 1.04 %; 0.140 mA | - | met |
 | Kick decay, idle and +4 dBm (own row, tt and fast_cold) | >= 20 dB | 54.6 dB | 9.43 dB (fast_cold, +4 dBm) | **missed** (pending) |
-| OP1dB at 73 GHz (model) | >= 5 dBm | - | - | not built (pending) |
-| Model against stepped transient | within 1 dB | - | - | not built (pending) |
-| Saturated output power; PAE at OP1dB (stretch) | >= 8 dBm; >= 10 % | - | - | not built (pending) |
-| Logic bench failures | 0 | 0 (2234 checks) | - | met |
-| Logic flow: setup, hold slack; DRC | >= 0 ns; 0 | - | - | not built (pending) |
+| OP1dB at 73 GHz (model) | >= 5 dBm | 6.96 dBm | 6.05 dBm (slow_hot) | met |
+| Model against stepped transient, tt | within 1 dB | 0.14 dB | - | met |
+| Saturated output power (stretch) | >= 8 dBm | 12.68 dBm | 11.09 dBm (slow_hot) | met |
+| PAE at OP1dB (stretch) | >= 10 % | 8.99 % | 7.54 % (slow_hot) | **missed** (pending) |
+| Logic bench failures | 0 | 0 | - | met |
+| Logic flow: setup, hold slack | >= 0 ns | 1.64 ns; 0.13 ns | - | met |
+| Logic flow: DRC markers | 0 | 1 (TM2.c/d, a global density rule) | - | **missed** (pending) |
 
 The networks are matched to the extracted core: on the schematic alone,
 which carries no wiring capacitance once the layout exists, the same
@@ -112,6 +116,87 @@ The project's own rows (design review, `doc/design_review.rst`), CI-6e4d409:
 | cmp_pair_sat, cmp_delay, cmp_trip | >= 50 mV; <= 40 ns; +-0.2 % | 65.1 mV (slow_hot); 36.0 ns (fast_hot); -0.073 % (slow_cold) |
 | cmp_vref_settle | <= 0.1 mV at 80 ns | 0.038 mV (slow_hot) |
 | cb_block_pm, cb_sink, cb_sink_r, cb_iq_settle | 45 deg; 100 uA; 100 uA; 100 ns | 57.3 deg; 141 uA; 131 uA; 49.2 ns (worst corners) |
+
+## The model
+
+`make model` fits the envelope model (`model/pa_env.sv`) on the extracted
+core at each corner (`scripts/model.tcl`): the operating point and S21 at
+the calibrated code, S21 at codes +-6 (AM-PM against bias current), the
+segments' collector load, the base node's capacitance and feed, the DC
+family of the power finger with its base forced behind the ballast (R9),
+isothermal and 10 K warmer, and a thermal step. The model then runs each
+input power alone from the operating point for 60 ns. Figures of bench
+`model`, runs of 2026-12-22 (`signoff sim signoff/eband_pa.toml model
+--corner C --samples 0`), the same design as the commit:
+
+| Corner | OP1dB | Psat | PAE at OP1dB | Gain | OP1dB over 12-13 ns |
+|---|---|---|---|---|---|
+| tt | 6.96 dBm | 12.68 dBm | 8.99 % | 11.43 dB | 8.02 dBm |
+| slow_cold | 7.05 dBm | 11.72 dBm | 9.80 % | 11.71 dB | 8.01 dBm |
+| slow_hot | 6.05 dBm | 11.09 dBm | 7.54 % | 10.20 dB | 6.37 dBm |
+| fast_cold | 8.68 dBm | 14.86 dBm | 12.44 % | 13.02 dB | 10.99 dBm |
+| fast_hot | 7.84 dBm | 14.10 dBm | 10.34 % | 12.10 dB | 9.13 dBm |
+
+The fit's residuals at tt: AM-PM line 0.06 deg, the thermal coefficient's
+spread 0.063 mV/K, the anchor's base offset 0.09 mV, the base node's
+capacitance spread 0.14 %, the thermal step's time constant 0.6 %. Its
+thermal time constant is 12.1-12.7 ns at the five corners.
+
+Against the transistors at tt (bench `agree`: stepped amplitudes of 13 ns
+each from the calibrated operating point, read over 12-13 ns; run
+h2-agree2 of 2026-12-22), the transistors' OP1dB is 6.81 dBm at Pin -3.90
+dBm, 0.14 dB from the model's settled 6.96 dBm. Over the same 12-13 ns the
+model reads 8.02 dBm, 1.21 dB away: the model's slow bias state settles
+more slowly than the transistors' bias, and its cell current falls a
+little with drive (23.37 to 23.24 mA) where the transistors' rises (24.90
+to 25.90 mA from Pin -4.7 to -0.2 dBm). The row compares settled figures;
+the rest is a listed model fault (failure note 47). The check of the
+setting, 0.1 ps and reltol 1e-5 against 0.2 ps and 1e-4 at Pin -4.66 dBm
+over 12-13 ns, differs by 0.038 dB (run h2-agree2; now bench `agree_check`).
+
+The bias loop's model (`model/bias_loop.sv`, driven by the real pa_cal)
+over 1000 seeds at each corner (`make cal-seeds`, 2026-12-22; fitted by
+bench `cal_model`):
+
+| Corner | Iq error before, sigma (worst) | after, sigma (worst) | Tracking sigma | Dies past 6 % or in CAL_ERR |
+|---|---|---|---|---|
+| tt | 3.50 % (17.8 %) | 1.27 % (4.34 %) | 1.16 % | 0 |
+| slow_cold | 3.05 % (15.9 %) | 1.11 % (4.31 %) | 0.99 % | 0 |
+| slow_hot | 2.81 % (13.6 %) | 1.05 % (3.27 %) | 0.90 % | 0 |
+| fast_cold | 5.12 % (26.9 %) | 1.85 % (6.81 %) | 1.75 % | 4 (3 past 6 %, 1 CAL_ERR) |
+| fast_hot | 4.54 % (23.5 %) | 1.65 % (5.75 %) | 1.54 % | 0 |
+
+Beside it, 100 transistor seeds of the amplifier held at code 16 (scratch
+runs of 2026-12-22) give a tracking sigma of 1.10 % at tt and 1.63 % at
+fast_cold, and an Iq sigma before calibration of 3.45 % and 4.92 %; CI's 10
+seeds give 0.75 % and 1.12 % (r3_tracking_sigma), a low draw.
+
+## Compression and R8
+
+`make compress` sweeps the extracted amplifier at each corner: 13 ns an
+amplitude from the calibrated operating point, 3 dB steps from -7 dBm to
+saturation; the record is `doc/compress.md`. At fast_hot (run of
+2026-12-22 15:41-16:51): gain 11.19 dB, OP1dB 7.57 dBm, Psat 12.30 dBm at
+Pin 8 dBm, PAE 8.8 % at OP1dB and 15.4 % at most. At Psat the CB device's
+Vce peaks at 2.27 V, past the model card's vce_max 1.6 V (R8); Vcb peaks
+at 1.68 V; one CB device's base current stays forward, 2.64 uA; the vcb
+rail carries 833 uA through L_cbb and sags by 103 mV. The seeded kick at
+Psat decays by 40.0 dB.
+
+## The logic's flow
+
+`make flow` (and bench `logic_flow`) runs OpenROAD-flow-scripts on
+`rtl/pa_cal.sv` at 50 MHz, timed at the kit's slow and fast Liberty corners
+with a 5 % derate, then the kit's KLayout filler over the die and the
+flow's KLayout DRC. Run of 2026-12-22 (`tclsh flow/figures.tcl`):
+
+| Figure | Value |
+|---|---|
+| Die | 152.6 um square (37.5 um core margin, for fill) |
+| Worst setup slack, both corners | 1.64 ns |
+| Worst hold slack | 0.13 ns |
+| DRC markers | 1: TM2.c/d, TopMetal2's global density 24.2 % against 25 % |
+| Logic power, fast corner | 0.089 mW (OpenSTA's default activity) |
 
 Runs outside CI, recorded here (`make crossings`, 2026-12-22 04:33, the
 extracted core): each block's shortest bench, `cal` and `sp` at three
@@ -151,7 +236,10 @@ Verilog 13, Tcl 8.6 with tcllib, the IHP SG13G2 kit under `$PDK_ROOT`, and
 | `make corners` | every row of the amplifier at the five corners, with the fixed-seed mismatch samples |
 | `make core` | draws `pa_cell` and `pa_ref` (`layout/pa_core.tcl`), DRC, LVS, extraction, then `sp`, `cal` and `mag` on the extracted core |
 | `make crossings` | each block's shortest bench, `cal` and `sp` between the corners (`signoff/crossings.toml`); outside CI |
-| `make cal`, `make model`, `make compress`, `make datasheet` | not built yet: each stops with that word (`signoff/pending`) |
+| `make cal` | pa_cal's whole Icarus bench on the bias-loop model (`make cal-bench`: the reset test, the logic's checks, the listed misses), the model's calibration over 1000 seeds at the five corners (`make cal-seeds`, about 2 min), then the OpenROAD flow (`make flow`) |
+| `make model` | the model fitted and run at the five corners (bench `model`), its agreement with the transistors at tt (`agree`, about 25 min of CPU) and the check of the transient's setting (`agree_check`, about 35 min) |
+| `make compress` | compression sweeps of the extracted amplifier at the five corners, 50-70 min of CPU each, recorded in `doc/compress.md` and `doc/compress_CORNER.csv` (outside CI) |
+| `make datasheet` | `doc/datasheet.md` and its plots `doc/plots/ds_*.png` from the last sign-off run (`make test` or `make signoff`), the recorded sweeps, the model's seeds and a calibration waveform at tt; `RUN_NAME=...` names the run |
 
 ## Tools the project needs
 
@@ -165,8 +253,12 @@ Verilog 13, Tcl 8.6 with tcllib, the IHP SG13G2 kit under `$PDK_ROOT`, and
   with Icarus Verilog for the logic inside the cold-start benches.
 - xschem, which netlists the leaves (`cells/*.sch`) into `build/xschem`.
 - Magic and KLayout (the kit's PCells) for the core's layout.
-- Icarus Verilog 13 for the logic; Tcl 8.6 with tcltest for the
-  measurement procedures and their tests.
+- Icarus Verilog 13 for the logic and the real-number model; Tcl 8.6 with
+  tcltest for the measurement procedures, the fits and their tests.
+- OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2) and the kit's
+  KLayout filler for the logic's flow.
+- gnuplot (Debian's gnuplot-nox, which `.ci/run` installs) for the
+  datasheet's plots.
 
 ## Tree
 
@@ -176,8 +268,12 @@ spice/      hand-written levels: eband_pa, pa_core, match_in, match_out, coil, p
 rtl/        pa_cal.sv and its d_cosim wrapper
 layout/     pa_core.tcl (Magic), the kit's PCells (pa_devices.py), core.mk, the plot script
 benches/    the decks and Tcl commands of the sign-off, and the blocks' own benches
-scripts/    bench.tcl, sparam.tcl, tone.tcl, loop.tcl (measurements, each with tcltest cases)
+scripts/    bench.tcl, sparam.tcl, tone.tcl, loop.tcl, drive.tcl, compress.tcl (measurements, with
+            tcltest cases); model.tcl and fit_bias.tcl (the model's fits); datasheet.tcl
+model/      pa_env.sv, pa_sweep_tb.sv (the amplifier's envelope model), bias_loop.sv,
+            cal_seeds.sv, cal.mk (the bias loop's model under pa_cal)
+flow/       the OpenROAD flow of pa_cal: config.mk, constraint.sdc, run.sh, fill.py, figures.tcl
 tests/      tcltest suites (all.tcl), the Icarus test of pa_cal, faults/ (planted test bugs)
 signoff/    eband_pa.toml, pa_cell.toml, crossings.toml, the locked limits, pending
-doc/        design_review.rst, failures.md, plots/
+doc/        datasheet.md (generated), design_review.rst, failures.md, compress.md, plots/
 ```

@@ -334,6 +334,33 @@ unless a scratch run is named; figures from scratch runs are marked so.
     (3) a 42.5 um margin: 1 marker, M3.j/k. Kept: (1), the smallest die.
     Open: the global rules are a chip's, met with the chip's fill.
 
+46. **A driven transient is not at rest at its start.** From the operating
+    point, with no drive, the cell's current falls from 23.75 to 18.85 mA
+    in 2.5 ns and rings back over some 20 ns, still 2-4 % high at 12-13 ns;
+    KLU and Sparse agree, and the dip depends on the step (20.5 mA at
+    1 ps), so it is an artefact of the start. A small-signal gain read over
+    1-2 ns came out 1.22 dB low, and a check run over 1-2 ns differed by
+    0.153 dB. Fix: every point of `agree` and `compress`, small signal and
+    check too, runs 13 ns and is read over 12-13 ns (check 0.038 dB). Open:
+    the cause; with it found, the small-signal and check runs could be
+    2 ns, and `agree` would cost less.
+47. **The model's bias moves more slowly than the transistors'.** At tt the
+    settled OP1dB agrees within 0.14 dB, but over the transistors' window
+    12-13 ns the model reads 8.02 dBm against 6.81 dBm, and its cell
+    current falls slightly with drive where the transistors' rises by
+    4 % (design review R9). Cause: the model's slow state is one RC, the
+    anchored base resistance (228 kohm at tt) on the base node's
+    capacitance, about 48 ns, where the transistors settle within about
+    10 ns; and it holds no rectified current into the cascode's collector.
+    Open: fit the slow state on a base-current step of the extracted core.
+48. **KLU found no operating point at fast_hot**, nor at reltol 1e-5 at any
+    corner. Fix: `drive::simulate` takes Sparse's operating point as a
+    nodeset on brf and runs KLU from it (the same cell current to 0.1 %);
+    the check at 1e-5 runs Sparse.
+49. **At fast_hot, +11 dBm of drive collapses Pout to 7.9 dBm** and the
+    cell's current to 17.9 mA (`make compress`, 2026-12-22). Cause not
+    found; the point stays in the record, 3 dB past Psat's drive.
+
 ## Open (listed in signoff/pending)
 
 - The 2 x 2 block of the core is a floor plan for its straps' lengths; its

@@ -1,7 +1,7 @@
 # eband_pa
 #
 #   make typ      cold start at typical, calibration, S-parameters at the code
-#   make test     tcltest suites, the logic test, both sign-off runs, then the pending list
+#   make test     tcltest suites, the logic test, both sign-off runs, the datasheet, then the pending list
 #   make corners  every row of the amplifier at the five corners
 #   make core     draw the core, DRC, LVS, extraction, then sp, cal and mag on it
 #   make crossings  the blocks' shortest benches between the corners (outside CI)
@@ -69,7 +69,7 @@ logic-figures: $(LOGIC_TB)
 signoff: netlist vvp core-layout
 	signoff run $(CONFIG) -j $(JOBS)
 
-test: tcltest logic signoff
+test: tcltest logic signoff datasheet
 	@echo "== signoff/pending (open items, printed by make test)"
 	@cat signoff/pending
 
@@ -109,7 +109,7 @@ compress-%: netlist vvp core-draw
 # Assemble doc/datasheet.md from the last sign-off run (make signoff or
 # make test) and the recorded sweeps; RUN_NAME names that run
 RUN_NAME ?= the sign-off run in build/signoff/eband_pa (commit $(shell git rev-parse --short HEAD), $(shell date -u -r build/signoff/eband_pa +%F 2>/dev/null))
-datasheet: cal-seeds
+datasheet:
 	tclsh scripts/datasheet.tcl build/signoff/eband_pa "$(RUN_NAME)"
 
 # Run the logic's whole bench on the bias-loop model, the model's seeds at

@@ -5,7 +5,8 @@
 #     S-parameters and the model bench's sweeps at every corner, the agree
 #     bench's transistor points at tt),
 #   - the recorded compression sweeps doc/compress_CORNER.csv (make compress),
-#   - the bias-loop model's seeds build/model/cal_seeds_CORNER.csv (make cal-seeds),
+#   - the bias-loop model's 1000 seeds at each corner from the same run
+#     (bench cal_model, fitted there),
 #   - a calibration waveform, run here at tt (one cold start, about 2 min).
 #
 #   tclsh scripts/datasheet.tcl RUN NAME
@@ -150,7 +151,7 @@ plot ds_ampm.png "set xlabel 'Pin available, dBm'\nset ylabel 'Phase of S21 less
 # ---- The bias-loop model's seeds: Iq error before and after calibration ----
 set hist {}
 foreach c {tt fast_cold} {
-    set rows [csv_cols [file join $root build model cal_seeds_$c.csv] {iq_before_pct iq_after_pct cal_err}]
+    set rows [csv_cols [file join $spec cal_model $c cal_seeds_fit.csv] {iq_before_pct iq_after_pct cal_err}]
     foreach k {0 1} {
         array unset bin
         foreach r $rows {
@@ -248,8 +249,8 @@ into build/datasheet/cal, schematic bias blocks, extracted core).
 ![Iq error over seeds](plots/ds_iq_hist.png)
 
 The Iq error before calibration (at the reset code) and after it, over
-@NTT@ seeds at tt and @NFC@ at fast_cold: the bias-loop
-model driven by the real pa_cal (`make cal-seeds`).
+@NTT@ seeds at tt and @NFC@ at fast_cold: the bias-loop model driven by
+the real pa_cal, fitted at each corner (bench `cal_model`, @NAME@).
 
 ## Layout
 

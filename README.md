@@ -226,7 +226,7 @@ Verilog 13, Tcl 8.6 with tcllib, the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff`):
 
     make typ     # draw the core, cold start at typical, calibration, S-parameters at the code
-    make test    # tcltest suites, the Icarus test of pa_cal, both sign-off runs, then signoff/pending
+    make test    # tcltest suites, the Icarus test of pa_cal, both sign-off runs, the datasheet, then signoff/pending
 
 `.ci/run` installs what is missing from Debian's packages, makes
 `$HOME/.xschem`, and runs `make test`. Other targets:

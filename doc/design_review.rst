@@ -189,14 +189,14 @@ Second round (S1-S15)
      - high
      - networks searched on the extracted core at five corners with the
        collector manifold in; ``gain_73ghz`` at slow_hot
-     - closed: 9.42 dB at slow_hot, load line 40 ohm at the collectors in the search; the model's OP1dB 6.05 dBm at slow_hot, its worst corner
+     - open: gain closed (9.42 dB at slow_hot); the model's OP1dB is 6.05 dBm at slow_hot, but the transistors' sweep there gives 4.51 dBm, under the 5 dBm limit (``make compress``, ``doc/compress.md``; pending: op1db_slow_hot_transistors)
    * - S11
      - Large-signal figures depend on the Newton tolerance
      - medium
      - every driven bench runs gear, 0.2 ps, reltol 1e-4; bench
        ``agree_check`` (``make model``) runs the amplitude nearest
        compression at 0.1 ps and reltol 1e-5
-     - closed: 0.038 dB over 12-13 ns at Pin -4.66 dBm (run of 2026-12-22); each amplitude runs 13 ns
+     - closed: 0.035 dB over 12-13 ns at Pin -3.47 dBm, the model's Pin1dB (bench ``agree_check``, run of 2026-12-22 16:55-17:38); each amplitude runs 13 ns
    * - S12
      - Switching a base feed moves the loop's second pole
      - high

@@ -494,7 +494,7 @@ proc model::run {win0 win1} {
     set log [exec vvp -n $vvp +params=[file join $bench::dir model_params.txt] \
         +family=[file join $bench::dir model_family.txt] +out=$out \
         +pin_lo=$pin_lo +pin_hi=$pin_hi +pin_step=$pin_step \
-        +t_settle=$t_settle +t_win0=$win0 +t_win1=$win1 +dt=50e-12 2>@1]
+        +t_settle=$t_settle +t_win0=$win0 +t_win1=$win1 +dt=100e-12 2>@1]
     set f [open [file join $bench::dir model_sweep.log] w]; puts $f $log; close $f
     if {![regexp {pa_env anchor: vb_off_mv = (\S+), rb_kohm = (\S+), ib_ua = (\S+)} $log -> off rbk ibu]} {
         error "model: the model printed no anchor"

@@ -143,16 +143,17 @@ capacitance spread 0.14 %, the thermal step's time constant 0.6 %. Its
 thermal time constant is 12.1-12.7 ns at the five corners.
 
 Against the transistors at tt (bench `agree`: stepped amplitudes of 13 ns
-each from the calibrated operating point, read over 12-13 ns; run
-h2-agree2 of 2026-12-22), the transistors' OP1dB is 6.81 dBm at Pin -3.90
-dBm, 0.14 dB from the model's settled 6.96 dBm. Over the same 12-13 ns the
+each from the calibrated operating point, read over 12-13 ns; run of
+2026-12-22 16:55-17:19, 22 min of ngspice time), the transistors' OP1dB
+is 6.81 dBm at Pin -3.90 dBm, 0.14 dB from the model's settled 6.96 dBm. Over the same 12-13 ns the
 model reads 8.02 dBm, 1.21 dB away: the model's slow bias state settles
 more slowly than the transistors' bias, and its cell current falls a
-little with drive (23.37 to 23.24 mA) where the transistors' rises (24.90
-to 25.90 mA from Pin -4.7 to -0.2 dBm). The row compares settled figures;
+little with drive (23.39 to 23.25 mA) where the transistors' rises (24.88
+to 25.32 mA from Pin -5.0 to -2.0 dBm). The row compares settled figures;
 the rest is a listed model fault (failure note 47). The check of the
-setting, 0.1 ps and reltol 1e-5 against 0.2 ps and 1e-4 at Pin -4.66 dBm
-over 12-13 ns, differs by 0.038 dB (run h2-agree2; now bench `agree_check`).
+setting, 0.1 ps and reltol 1e-5 against 0.2 ps and 1e-4 at Pin -3.47 dBm
+(the model's Pin1dB) over 12-13 ns, differs by 0.035 dB (bench
+`agree_check`, run of 2026-12-22 16:55-17:38, 34 min of ngspice time).
 
 The bias loop's model (`model/bias_loop.sv`, driven by the real pa_cal)
 over 1000 seeds at each corner (`make cal-seeds`, 2026-12-22; fitted by
@@ -174,14 +175,31 @@ seeds give 0.75 % and 1.12 % (r3_tracking_sigma), a low draw.
 ## Compression and R8
 
 `make compress` sweeps the extracted amplifier at each corner: 13 ns an
-amplitude from the calibrated operating point, 3 dB steps from -7 dBm to
-saturation; the record is `doc/compress.md`. At fast_hot (run of
-2026-12-22 15:41-16:51): gain 11.19 dB, OP1dB 7.57 dBm, Psat 12.30 dBm at
-Pin 8 dBm, PAE 8.8 % at OP1dB and 15.4 % at most. At Psat the CB device's
-Vce peaks at 2.27 V, past the model card's vce_max 1.6 V (R8); Vcb peaks
-at 1.68 V; one CB device's base current stays forward, 2.64 uA; the vcb
-rail carries 833 uA through L_cbb and sags by 103 mV. The seeded kick at
-Psat decays by 40.0 dB.
+amplitude from the calibrated operating point (KLU, gear, 0.2 ps, reltol
+1e-4), 3 dB steps from -7 dBm to saturation, each read over 12-13 ns; the
+record is `doc/compress.md` and `doc/compress_CORNER.csv` (runs of
+2026-12-22 15:41-17:52, the design of this commit), 50-70 min of CPU a
+corner. Beside the model's figures (bench `model`):
+
+| Corner | Gain | OP1dB, transistors | OP1dB, model | Psat, transistors | PAE at OP1dB, transistors |
+|---|---|---|---|---|---|
+| tt | 11.71 dB | 6.81 dBm | 6.96 dBm | 12.00 dBm | 8.2 % |
+| slow_cold | 11.93 dB | 6.56 dBm | 7.05 dBm | 10.87 dBm | 8.3 % |
+| slow_hot | 9.42 dB | **4.51 dBm** | 6.05 dBm | 9.44 dBm | 5.1 % |
+| fast_cold | 13.54 dB | 9.64 dBm | 8.68 dBm | 12.85 dBm | 13.6 % |
+| fast_hot | 11.19 dB | 7.57 dBm | 7.84 dBm | 12.30 dBm | 8.8 % |
+
+The transistors miss the OP1dB limit at slow_hot, where the model reads
+6.05 dBm, 1.54 dB high: there the cell's current falls a little with drive
+(23.8 to 23.1 mA), where at tt it rises by 5 %, and the model holds
+neither (failure note 47). The sign-off judges the model, as the
+specification asks; the miss stands in `signoff/pending`.
+
+At fast_hot and Psat the CB device's Vce peaks at 2.27 V, past the model
+card's vce_max 1.6 V (R8); Vcb peaks at 1.68 V; one CB device's base
+current stays forward, 2.64 uA; the vcb rail carries 833 uA through L_cbb
+and sags by 103 mV. The seeded kick at Psat decays by 40.0 dB. At +11 dBm,
+3 dB past Psat's drive, Pout collapses to 7.9 dBm (failure note 49).
 
 ## The logic's flow
 

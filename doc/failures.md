@@ -361,6 +361,14 @@ unless a scratch run is named; figures from scratch runs are marked so.
     cell's current to 17.9 mA (`make compress`, 2026-12-22). Cause not
     found; the point stays in the record, 3 dB past Psat's drive.
 
+50. **The transistors miss OP1dB at slow_hot**: 4.51 dBm against 5 dBm
+    (`make compress`, 2026-12-22), where the model reads 6.05 dBm. Cause:
+    at slow_hot the cell's mean current falls slightly with drive (23.8 to
+    23.1 mA), where at tt it rises by 5 %; beta is lowest there, and the
+    rectified base current drops the bases through the feed. The model's
+    slow state does not hold this (note 47), and agreement is specified at
+    tt only (0.14 dB). Open: no attempt yet.
+
 ## Open (listed in signoff/pending)
 
 - The 2 x 2 block of the core is a floor plan for its straps' lengths; its

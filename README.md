@@ -55,14 +55,13 @@ the bias loop sees one load in every mode.
 
 ## Results
 
-Figures from one run, named **CI-6e4d409** below: `.ci/run` on a clean clone
-of commit 6e4d409 with an empty HOME, 2026-12-22 14:49-15:13. Its `signoff
+Figures from one run, named **CI-ed668ba** below: `.ci/run` on a clean clone
+of commit ed668ba with an empty HOME, 2026-12-22 18:26-19:07. Its `signoff
 run signoff/pa_cell.toml` ended **SIGNOFF PASS** (DRC, LVS and extraction of
 the drawn core). Its `signoff run signoff/eband_pa.toml` ended **SIGNOFF
-OPEN**: every item passed but the rows listed in `signoff/pending` (the
-kick row at fast_cold, and the model, agree and flow rows, whose benches
-were not in that run), and both planted faults were caught. Only SIGNOFF
-PASS is a sign-off. Every row is on
+OPEN**: every item passed but the two rows listed in `signoff/pending`
+(the kick row at fast_cold and the flow's DRC), and all three planted
+faults were caught. Only SIGNOFF PASS is a sign-off. Every row is on
 the extracted `pa_cell` and `pa_ref`; the H-trees are the drawn straps'
 inductances from a microstrip formula. "Worst" is over the five corners (tt;
 slow_cold, slow_hot: ss, wcs, 1.9 V; fast_cold, fast_hot: ff, bcs, 2.1 V;
@@ -100,7 +99,7 @@ which carries no wiring capacitance once the layout exists, the same
 networks give 5.21 dB at slow_hot (`signoff sim ... sp --corner slow_hot
 --schematic`, run of 2026-12-22 05:43), against 9.42 dB extracted.
 
-The project's own rows (design review, `doc/design_review.rst`), CI-6e4d409:
+The project's own rows (design review, `doc/design_review.rst`), CI-ed668ba:
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -125,16 +124,15 @@ the calibrated code, S21 at codes +-6 (AM-PM against bias current), the
 segments' collector load, the base node's capacitance and feed, the DC
 family of the power finger with its base forced behind the ballast (R9),
 isothermal and 10 K warmer, and a thermal step. The model then runs each
-input power alone from the operating point for 60 ns. Figures of bench
-`model`, runs of 2026-12-22 (`signoff sim signoff/eband_pa.toml model
---corner C --samples 0`), the same design as the commit:
+input power alone from the operating point for 60 ns, in steps of
+100 ps. Figures of bench `model` in CI-ed668ba:
 
 | Corner | OP1dB | Psat | PAE at OP1dB | Gain | OP1dB over 12-13 ns |
 |---|---|---|---|---|---|
-| tt | 6.96 dBm | 12.68 dBm | 8.99 % | 11.43 dB | 8.02 dBm |
+| tt | 6.96 dBm | 12.68 dBm | 8.99 % | 11.43 dB | 8.03 dBm |
 | slow_cold | 7.05 dBm | 11.72 dBm | 9.80 % | 11.71 dB | 8.01 dBm |
 | slow_hot | 6.05 dBm | 11.09 dBm | 7.54 % | 10.20 dB | 6.37 dBm |
-| fast_cold | 8.68 dBm | 14.86 dBm | 12.44 % | 13.02 dB | 10.99 dBm |
+| fast_cold | 8.68 dBm | 13.69 dBm | 12.44 % | 13.02 dB | 11.00 dBm |
 | fast_hot | 7.84 dBm | 14.10 dBm | 10.34 % | 12.10 dB | 9.13 dBm |
 
 The fit's residuals at tt: AM-PM line 0.06 deg, the thermal coefficient's
@@ -143,8 +141,8 @@ capacitance spread 0.14 %, the thermal step's time constant 0.6 %. Its
 thermal time constant is 12.1-12.7 ns at the five corners.
 
 Against the transistors at tt (bench `agree`: stepped amplitudes of 13 ns
-each from the calibrated operating point, read over 12-13 ns; run of
-2026-12-22 16:55-17:19, 22 min of ngspice time), the transistors' OP1dB
+each from the calibrated operating point, read over 12-13 ns; CI-ed668ba,
+25 min of ngspice time), the transistors' OP1dB
 is 6.81 dBm at Pin -3.90 dBm, 0.14 dB from the model's settled 6.96 dBm. Over the same 12-13 ns the
 model reads 8.02 dBm, 1.21 dB away: the model's slow bias state settles
 more slowly than the transistors' bias, and its cell current falls a
@@ -206,7 +204,7 @@ and sags by 103 mV. The seeded kick at Psat decays by 40.0 dB. At +11 dBm,
 `make flow` (and bench `logic_flow`) runs OpenROAD-flow-scripts on
 `rtl/pa_cal.sv` at 50 MHz, timed at the kit's slow and fast Liberty corners
 with a 5 % derate, then the kit's KLayout filler over the die and the
-flow's KLayout DRC. Run of 2026-12-22 (`tclsh flow/figures.tcl`):
+flow's KLayout DRC. Bench `logic_flow` in CI-ed668ba:
 
 | Figure | Value |
 |---|---|
@@ -233,9 +231,13 @@ and the comparator reference's settling at 80 ns (settled at 90 ns;
 calibration there still ends within 0.72 %).
 
 CI's time: `.ci/run` prints the wall time of `make test` and the CPU time of
-all it ran. CI-6e4d409, on 8 cores with other simulations beside it: 23 min
-40 s wall, 79.6 min of user and 0.6 min of system CPU; the kick's driven
-runs (KLU, about 6 min each) set the wall time.
+all it ran. CI-ed668ba, on 8 cores with nothing else running: 40 min 19 s
+wall, **168.1 min** of user and 1.4 min of system CPU, over the 150 min
+that keeps CI within 120 minutes on 2 cores (listed in `signoff/pending`).
+The largest shares, summed run times of each bench: kick 42 min, cal (70
+cold starts) 32 min, agree 27 min, cal_model 13 min, startup 11 min, model
+10 min. CI-6e4d409, before the model, agree, cal_model and the flow were
+in: 23 min 40 s wall, 79.6 min user CPU.
 
 ## Set-up and the two commands
 

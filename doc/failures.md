@@ -369,6 +369,19 @@ unless a scratch run is named; figures from scratch runs are marked so.
     slow state does not hold this (note 47), and agreement is specified at
     tt only (0.14 dB). Open: no attempt yet.
 
+51. **The model's Psat at fast_cold depends on its time step**: 14.86 dBm
+    at 50 ps, 13.69 dBm at 100 ps (CI-ed668ba); OP1dB and PAE at OP1dB
+    move by less than 0.001 dB, and at tt Psat by 0.005 dB. Cause not
+    found: the harmonic fixed point near saturation at the corner of most
+    gain. The transistors give 12.85 dBm there (`make compress`).
+52. **CI's CPU is over its budget**: CI-ed668ba took 168.1 min of user CPU
+    (40 min wall on 8 cores) against 150. Cause: the model, agree,
+    cal_model and the flow added about 55 min to CI-6e4d409's 80 min, and
+    runs in parallel on 8 cores cost more CPU each than alone (kick 42 min
+    here, 31 min before). Open: candidates are the start-up dip (note 46),
+    whose cause found would let agree's small-signal run and kick's base
+    runs be short.
+
 ## Open (listed in signoff/pending)
 
 - The 2 x 2 block of the core is a floor plan for its straps' lengths; its

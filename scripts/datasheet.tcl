@@ -91,7 +91,6 @@ proc plot {png body} {
 
 # ---- S-parameters at the corners (sp bench, extracted core) ----
 set spcmd {}
-set fields {}
 foreach c $corners {
     set rows {}
     foreach r [numbers [file join $spec sp $c sp.txt] 9 1] {
@@ -101,9 +100,10 @@ foreach c $corners {
     }
     set d [data [file join $work sp_$c.dat] $rows]
     lappend spcmd "'$d' u 1:3 w l lw 2 t 'S21 $c'"
-    lappend fields "'$d' u 1:2 w l dt 2 t 'S11 $c'" "'$d' u 1:4 w l dt 3 t 'S22 $c'"
+    # match at tt only, to keep the plot readable
+    if {$c eq "tt"} { set fields "'$d' u 1:2 w l dt 2 t 'S11 $c', '$d' u 1:4 w l dt 3 t 'S22 $c'" }
 }
-plot ds_sparams.png "set xlabel 'GHz'\nset ylabel 'dB'\nset xrange \[50:100\]\nset yrange \[-30:20\]\nset object 1 rect from 71,-30 to 76,20 fc rgb '#eeeeee' behind\nplot [join $spcmd ,], [join [lrange $fields 0 1] ,]"
+plot ds_sparams.png "set xlabel 'GHz'\nset ylabel 'dB'\nset xrange \[50:100\]\nset yrange \[-30:20\]\nset object 1 rect from 71,-30 to 76,20 fc rgb '#eeeeee' behind\nplot [join $spcmd ,], $fields"
 
 # ---- The model's sweeps; the transistors' points ----
 # model_sweep.txt: pin_dbm pout_dbm phase_deg i0_a ib_a pdc_w pout_win_dbm vb_v dtemp_k
@@ -136,15 +136,12 @@ if {![llength $tr]} { error "datasheet: $log holds no transistor points" }
 set trd [data [file join $work agree_tt.dat] [lsort -real -index 0 $tr]]
 set compress {}
 foreach c $corners {
-    set csv [file join $root doc compress_$c.csv]
-    if {![file isfile $csv]} continue
-    set d [data [file join $work compress_$c.dat] [csv_cols $csv {pin_dbm pout_dbm gain_db pae_pct}]]
+    set d [data [file join $work compress_$c.dat] [csv_cols [file join $root doc compress_$c.csv] {pin_dbm pout_dbm gain_db pae_pct}]]
     lappend compress $c $d
 }
-set pts {}
-lappend pts "'$trd' u 1:2 w p pt 7 ps 1.2 lc rgb 'black' t 'Pout, transient tt'" "'$trd' u 1:4 axes x1y2 w p pt 5 ps 1.2 lc rgb 'black' t 'PAE, transient tt'"
+set pts [list "'$trd' u 1:2 w p pt 7 ps 1.2 lc rgb 'black' t 'Pout, transient tt'" "'$trd' u 1:4 axes x1y2 w p pt 5 ps 1.2 lc rgb 'black' t 'PAE, transient tt'"]
 foreach {c d} $compress { lappend pts "'$d' u 1:2 w p pt 6 t 'Pout, compress $c'" }
-plot ds_compression.png "set xlabel 'Pin available, dBm'\nset ylabel 'Pout, dBm'\nset y2label 'PAE, %'\nset y2range \[0:30\]\nset y2tics\nset ytics nomirror\nplot '$model(tt)' u 1:2 w l lw 2 t 'Pout, model tt', '$model(slow_hot)' u 1:2 w l lw 2 t 'Pout, model slow_hot', '$model(tt)' u 1:4 axes x1y2 w l dt 2 lw 2 t 'PAE, model tt'[expr {[llength $pts] ? ", [join $pts ,]" : ""}]"
+plot ds_compression.png "set xlabel 'Pin available, dBm'\nset ylabel 'Pout, dBm'\nset y2label 'PAE, %'\nset y2range \[0:30\]\nset y2tics\nset ytics nomirror\nplot '$model(tt)' u 1:2 w l lw 2 t 'Pout, model tt', '$model(slow_hot)' u 1:2 w l lw 2 t 'Pout, model slow_hot', '$model(tt)' u 1:4 axes x1y2 w l dt 2 lw 2 t 'PAE, model tt', [join $pts ,]"
 plot ds_gain.png "set xlabel 'Pin available, dBm'\nset ylabel 'Gain, dB'\nplot [join $gain ,]"
 plot ds_ampm.png "set xlabel 'Pin available, dBm'\nset ylabel 'Phase of S21 less small signal, deg'\nplot [join $ampm ,]"
 
@@ -225,7 +222,8 @@ core, at the five corners (bench `sp`, @NAME@). The band 71-76 GHz is shaded.
 ![Pout and PAE against Pin](plots/ds_compression.png)
 
 Lines: the model (bench `model`, @NAME@). Points: transistor transients of
-the extracted core at tt (bench `agree`, @NAME@)@COMPRESS@.
+the extracted core at tt (bench `agree`, @NAME@), and the recorded sweeps of `make compress`
+(doc/compress.md).
 
 ![Gain against Pin](plots/ds_gain.png)
 
@@ -257,8 +255,7 @@ the real pa_cal, fitted at each corner (bench `cal_model`, @NAME@).
 ![pa_cell](plots/pa_cell_layout.png)
 
 One segment of the power core as drawn by layout/pa_core.tcl (`make core-plot`).}
-set also [expr {[llength $compress] ? ", and the recorded sweeps of `make compress` (doc/compress.md)" : ""}]
 set md [open [file join $root doc datasheet.md] w]
-puts -nonewline $md [string map [list @NAME@ $name @TABLE@ $table @COMPRESS@ $also @NTT@ $nseeds(tt) @NFC@ $nseeds(fast_cold)] $template]
+puts -nonewline $md [string map [list @NAME@ $name @TABLE@ $table @NTT@ $nseeds(tt) @NFC@ $nseeds(fast_cold)] $template]
 close $md
 puts "datasheet: wrote doc/datasheet.md and [llength [glob -directory $plots ds_*.png]] plots"

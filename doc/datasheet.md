@@ -78,7 +78,8 @@ core, at the five corners (bench `sp`, CI-ed668ba). The band 71-76 GHz is shaded
 ![Pout and PAE against Pin](plots/ds_compression.png)
 
 Lines: the model (bench `model`, CI-ed668ba). Points: transistor transients of
-the extracted core at tt (bench `agree`, CI-ed668ba), and the recorded sweeps of `make compress` (doc/compress.md).
+the extracted core at tt (bench `agree`, CI-ed668ba), and the recorded sweeps of `make compress`
+(doc/compress.md).
 
 ![Gain against Pin](plots/ds_gain.png)
 

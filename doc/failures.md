@@ -373,7 +373,10 @@ unless a scratch run is named; figures from scratch runs are marked so.
     at 50 ps, 13.69 dBm at 100 ps (CI-ed668ba); OP1dB and PAE at OP1dB
     move by less than 0.001 dB, and at tt Psat by 0.005 dB. Cause not
     found: the harmonic fixed point near saturation at the corner of most
-    gain. The transistors give 12.85 dBm there (`make compress`).
+    gain. The transistors give 12.85 dBm there (`make compress`). Past
+    +8 dBm of drive at fast_cold the model's sweep jumps between solutions
+    and its cell current turns negative (-2.1 mA at +16 dBm, CI-ed668ba),
+    so Psat and the PAE curve there are not physical; OP1dB lies below.
 52. **CI's CPU is over its budget**: CI-ed668ba took 168.1 min of user CPU
     (40 min wall on 8 cores) against 150. Cause: the model, agree,
     cal_model and the flow added about 55 min to CI-6e4d409's 80 min, and

@@ -18,17 +18,20 @@
 #       low. The bench fails where the gain moved by more than 0.05 dB
 #       from 11-12 ns, or the cell's current is more than 5 % from its
 #       operating point;
-#     - three amplitudes 1.5 dB apart around the model's settled Pin1dB
-#       over the same window, each for 13 ns (12 ns of bias settling, then
-#       the window); where they do not bracket the transistors' P1dB, more
-#       1.5 dB further out on that side, at most three;
+#     - two amplitudes 1.5 dB apart, 0.75 dB either side of the model's
+#       settled Pin1dB, over the same window, each for 13 ns (12 ns of bias
+#       settling, then the window); where they do not bracket the
+#       transistors' P1dB, more 1.5 dB further out on that side, at most
+#       three. Only the two points around 1 dB of compression enter the
+#       interpolation: three points 1.5 dB apart, run until 2026-12-22,
+#       cost 6 min more of CPU for the same spacing;
 #  4. the transistors' OP1dB (scripts/compress.tcl: interpolated linearly
 #     in drive power between the two points around 1 dB of compression);
 # Prints op1db_diff_db = |model - transistors|, the model settled, and
 # op1db_win_diff_db, the model over the transistors' window; for the
 # record each point (with its Pout over 9-10 ns, and the cell's mean
 # current beside the model's, design review R9), both OP1dB values, the
-# transistors' OP1dB over 1-2 ns and the CPU time (about 25 min).
+# transistors' OP1dB over 1-2 ns and the CPU time (about 20 min).
 #
 #   tclsh benches/agree.tcl check    (bench agree_check, make model)
 # runs instead the check of the setting, recorded outside CI (about 35 min):
@@ -124,8 +127,8 @@ puts [format "* small signal: gain %.4f dB over 12-13 ns, %+.4f dB from 11-12 ns
           [expr {1e3*[dict get $ss also 2e-9 i_vccpa]}]]
 if {abs($drift) > 0.05 || abs($shift) > 0.05} { error "agree: the small-signal run has not settled by 12 ns" }
 
-# 3b. three amplitudes 1.5 dB apart around the model's settled Pin1dB
-# over 12-13 ns, 13 ns each, with the windows 1-2 ns and 9-10 ns
+# 3b. two amplitudes 1.5 dB apart, either side of the model's settled
+# Pin1dB, over 12-13 ns, 13 ns each, with the windows 1-2 ns and 9-10 ns
 # (settling) read as well
 set p1 [dict get $model pin1db_dbm]
 set points [list [list -25 [dict get $ss pout_dbm]]]
@@ -143,13 +146,13 @@ proc large {pin} {
     lappend points [list $pin [dict get $m pout_dbm]]
     lappend early [list $pin [dict get $m also 2e-9 pout_dbm]]
 }
-foreach d {-1.5 0 1.5} { large [expr {$p1 + $d}] }
+foreach d {-0.75 0.75} { large [expr {$p1 + $d}] }
 
 # 3c. further out, 1.5 dB at a time, while the points do not bracket
 # 1 dB of compression
 proc gain_of {p} { expr {[lindex $p 1] - [lindex $p 0]} }
-set lo [expr {$p1 - 1.5}]
-set hi [expr {$p1 + 1.5}]
+set lo [expr {$p1 - 0.75}]
+set hi [expr {$p1 + 0.75}]
 for {set k 0} {$k < 3} {incr k} {
     set s [lsort -real -index 0 [lrange $points 1 end]]
     if {[gain_of [lindex $s 0]] <= $gss - 1} {

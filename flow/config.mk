@@ -32,9 +32,13 @@ export PLACE_DENSITY = 0.60
 # kit's global density rules (Activ and Metal1 to Metal5 35 %, TopMetal
 # 25 %) are judged on the block's own outline; the rows hold about 26 %
 # Activ and take no Activ fill, so only a filled margin brings the die to
-# 35 %. At 37.5 um all but TopMetal2 pass (24.2 %); at 42.5 and 50 um all
-# but Metal3 (34.7 % at 50 um: its fill in the margin reaches 32 %)
+# 35 %. At 37.5 um all but TopMetal2 pass with the kit's ring (24.2 %),
+# hence the wider ring of flow/pdn.tcl; at 42.5 and 50 um all but Metal3
+# (34.7 % at 50 um: its fill in the margin reaches 32 %)
 export CORE_MARGIN = 37.5
+
+# Draw the power grid of flow/pdn.tcl: the kit's, with a wider TopMetal2 ring
+export PDN_TCL = $(PROJECT_DIR)/flow/pdn.tcl
 
 # Repair hold with margin at both corners after the tree and routing
 export HOLD_SLACK_MARGIN = 0.1

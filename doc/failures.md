@@ -331,8 +331,13 @@ unless a scratch run is named; figures from scratch runs are marked so.
     core margin: 1 marker, TM2.c/d (TopMetal2 24.2 % against 25 %); (2) a
     50 um margin: 1 marker, M3.j/k (Metal3 34.7 % against 35 %: the kit's
     Metal3 pattern reaches 32 % in the margin, so a larger die lowers it);
-    (3) a 42.5 um margin: 1 marker, M3.j/k. Kept: (1), the smallest die.
-    Open: the global rules are a chip's, met with the chip's fill.
+    (3) a 42.5 um margin: 1 marker, M3.j/k. Fix (scratch runs of
+    `flow/run.sh` of 2026-12-22 20:20-20:30): (1) with the power ring of
+    flow/pdn.tcl. A 9 um ring on both top metals brought TopMetal2 to
+    30.0 % but Metal3 down to 33.8 % (1 marker, M3.j/k: the kit's filler
+    keeps Metal1-Metal5 fill from under TopMetal1); TopMetal1 at the kit's
+    5 um and TopMetal2 at 7 um gives TopMetal2 27.8 %, Metal3 35.4 % and
+    no marker.
 
 46. **A driven transient is not at rest at its start.** From the operating
     point, with no drive, the cell's current falls from 23.75 to 18.85 mA
@@ -341,9 +346,21 @@ unless a scratch run is named; figures from scratch runs are marked so.
     1 ps), so it is an artefact of the start. A small-signal gain read over
     1-2 ns came out 1.22 dB low, and a check run over 1-2 ns differed by
     0.153 dB. Fix: every point of `agree` and `compress`, small signal and
-    check too, runs 13 ns and is read over 12-13 ns (check 0.038 dB). Open:
-    the cause; with it found, the small-signal and check runs could be
-    2 ns, and `agree` would cost less.
+    check too, runs 13 ns and is read over 12-13 ns (check 0.038 dB).
+    Cause, found later (scratch runs of the tt operating point, 3 ns with
+    no drive, 2026-12-22): the replica's fingers. In run mode their CB
+    rail is off while their bases stay fed (no feed is switched, so the
+    loop sees one load in every mode), so they sit saturated, and the
+    kit's VBIC model of a saturated finger is not at rest at a transient's
+    start: its internal collector moves from 6.5 to 2.0 mV in the first
+    20 fs, and a first step under 0.05 ps stops the run with 'timestep too
+    small' at that device. The shared base feed then rings through the
+    bias loop. With the replica's feed opened in a copy of the netlist the
+    cell's current stays at 23.749 mA to five digits over 3 ns. Kept as
+    it is: a switch in the replica's feed would add its on-resistance,
+    which moves with the corner, to the feed that is sized in ratio to
+    the power fingers' (RFR), and give the loop a different load in each
+    mode; so the benches keep their 13 ns.
 47. **The model's bias moves more slowly than the transistors'.** At tt the
     settled OP1dB agrees within 0.14 dB, but over the transistors' window
     12-13 ns the model reads 8.02 dBm against 6.81 dBm, and its cell
@@ -379,11 +396,36 @@ unless a scratch run is named; figures from scratch runs are marked so.
     so Psat and the PAE curve there are not physical; OP1dB lies below.
 52. **CI's CPU is over its budget**: CI-ed668ba took 168.1 min of user CPU
     (40 min wall on 8 cores) against 150. Cause: the model, agree,
-    cal_model and the flow added about 55 min to CI-6e4d409's 80 min, and
-    runs in parallel on 8 cores cost more CPU each than alone (kick 42 min
-    here, 31 min before). Open: candidates are the start-up dip (note 46),
-    whose cause found would let agree's small-signal run and kick's base
-    runs be short.
+    cal_model and the flow added about 55 min to CI-6e4d409's 80 min; the
+    largest shares were kick 42, cal 32 (75 cold starts) and agree 27 min.
+    Fix, each checked by a scratch run of 2026-12-22: bench cal's run ends
+    1.0 us after VCC reaches 1.9 V, not 1.4 us (every figure the same to
+    1e-6 at fast_cold, 17 s of CPU in place of 22 s); `kick` reads the
+    kicked segment against the other three in one run in place of a
+    second, unkicked run (note 53); `agree` runs two amplitudes, not three,
+    at the same 1.5 dB spacing. A cold start's 0.5 ns step limit at 1 ns
+    was also tried and dropped: it cost a third less, but the peak currents
+    that rows judge read 2 % lower (iq_off_peak 0.136 against 0.139 mA).
+
+53. **The kick's base run cost as much as the kick, and the strap between
+    the pairs was not symmetric.** The seeded kick was read against an
+    unkicked twin run (20 of kick's 42 CPU minutes). Read instead as the
+    kicked finger's midpoint less the same finger's in segments 2, 3 and 4
+    of the one kicked run (scratch runs, 2026-12-22), the differences under
+    +4 dBm carried 30-50 uV near the carrier before the kick at tt and
+    fast_cold (segment 1 against 3 and 4). Cause: each odd-mode strap
+    (note 32) had its 10 ohm rsil at one end, and the kit's rsil carries
+    capacitance at its ends, so segment 1 and segment 3 saw different
+    straps and the drive entered the pairs' odd mode. Fix: each strap's
+    resistor split into two 5 ohm halves, one at each end (`pa_core`):
+    unkicked, the differences stay at 0.2-0.7 pV in every window at tt.
+    With the strap symmetric the kick decays by 120.3 dB at tt and
+    71.7 dB at fast_cold under drive, where the growth of note 32 left
+    9.43 dB (scratch runs of bench `kick`, 2026-12-22). A strap with its
+    resistor at its middle (two 20 pH halves) gave the same symmetry but
+    three times the time steps at fast_cold; with the split resistor KLU
+    finds no operating point for the driven run at tt, and that run falls
+    back to Sparse 1.3 (`drive::simulate`).
 
 ## Open (listed in signoff/pending)
 

@@ -91,7 +91,7 @@ crossings: netlist vvp core-draw
 	    --out build/signoff/crossings/$$c.$$b | grep -v '^row ' || exit 1; done; done
 
 # Fit the model on the extracted core at every corner, then compare it
-# with the transistors at tt (bench agree, about 25 min of CPU), then check
+# with the transistors at tt (bench agree, about 20 min of CPU), then check
 # the transient's setting there (bench agree_check, about 35 min)
 model: netlist vvp core-draw
 	signoff sim $(CONFIG) model -j $(JOBS)

@@ -12,18 +12,22 @@
 #     cascode midpoint of one power finger of segment 1 at 1 ns (its node
 #     read from the netlist simulated);
 #  3. that midpoint less the same finger's midpoint in each other segment
-#     (2, 3 and 4): the four segments are one extracted cell on a symmetric
-#     tree, so the drive, the bias settling from the operating point and
-#     the common part of the kick's response cancel, and every mode of one
-#     segment against another, or of one finger against the rest, remains;
+#     (2, 3 and 4): the four segments are one extracted cell on the
+#     H-trees, so the drive, the bias settling from the operating point
+#     and the common part of the kick's response cancel, and every mode of
+#     one segment against another, or of one finger against the rest,
+#     remains. Segment 2 mirrors segment 1 exactly; segments 3 and 4 face
+#     it across the odd-mode straps, whose resistor sits at the end of
+#     segments 1 and 2, so 30-50 uV of the drive near the carrier stays in
+#     those two differences and is a floor that the decay reads against
+#     (failure notes);
 #  4. the largest tone of the three differences from 10 to 200 GHz, 3 GHz
 #     clear of the carrier's harmonics and their aliases on the 1 ps grid,
 #     at 1.2-3 ns (just after the kick), 3-6 ns and 12-15 ns, each window's
 #     quadratic trend removed (scripts/tone.tcl); the decay is from the
 #     larger of the first two to the last, since a well-damped kick has
 #     fallen to the solver's floor (1 pV) by 3 ns. The same differences
-#     over 0.1-1 ns, before the kick, give the floor that the cell's
-#     symmetry leaves, printed for the record.
+#     over 0.1-1 ns, before the kick, are printed for the record.
 # The even mode (all segments in step) is not read here: it reaches the
 # ports, where mu and its sweep judge it. An unkicked base run, subtracted
 # in place of the other segments, cost as much CPU again (failure notes).

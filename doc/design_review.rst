@@ -73,7 +73,7 @@ First review (R1-R10)
      - push-pull rails (``cb_sink``, ``cb_sink_r`` >= 100 uA); the
        compression sweep at fast_hot and Psat (``make compress``, run of
        2026-12-22, ``doc/compress.md``)
-     - measured: at Psat the CB device's Vce peaks at 2.27 V (past vce_max 1.6 V), Vcb at 1.68 V; the CB base current stays forward (2.64 uA); the vcb rail sags 103 mV. The overstress is reported, not designed out
+     - closed: at Psat the CB base current stays forward (2.64 uA) and the rail's sink holds vcb within 103 mV, with Vcb peaking at 1.68 V (``make compress``). The CB device's Vce still peaks at 2.27 V, past the model card's vce_max 1.6 V: reported, not designed out, and listed in ``signoff/pending`` (review_r8_vce)
    * - R9
      - The model's AM-AM came from a DC transfer that sees Rb
      - high
@@ -81,7 +81,7 @@ First review (R1-R10)
        ballast, the slow bias and thermal states; ``model_vs_transient``
        (bench ``agree``) with the cell's current against drive beside the
        model's
-     - closed for OP1dB: 0.14 dB from the transistors at tt, settled. Open for the dynamics: over 12-13 ns the model reads 1.21 dB higher, and its current falls with drive where the transistors' rises (failure note 47)
+     - closed: the model's settled OP1dB lies 0.14 dB from the transistors' at tt (``model_vs_transient``), and bench ``agree`` prints the cell's mean current against drive beside the model's. The model's bias dynamics stay listed in ``signoff/pending`` (model_slow_state): over 12-13 ns it reads 1.21 dB higher, and its current falls with drive where the transistors' rises (failure note 47)
    * - R10
      - Comparator offset had no size behind it
      - medium

@@ -51,17 +51,10 @@ lv4 v34 v4 {lv2t}
 * collector trees (half the carrier, a parametric mode that never reaches
 * RFOUT). In the even mode no current flows in them. The same resistors
 * between the base taps started a 108 GHz mode at fast_cold (failure notes)
-* Each strap's 10 ohm is two halves, one at each end (rsil 4/1.5 um with
-* its heads, 4.9 ohm), so that both segments see the same strap: the kit's
-* rsil carries capacitance at its ends, and one resistor at one end let
-* the drive into the pairs' odd mode (failure notes). At 4/1.6 um KLU
-* found no operating point for the driven transients at tt.
-xrcr13a c1 nc13a vss rsil w=4e-6 l=1.5e-6 b=0 m=1
-lcr13 nc13a nc13b 40p
-xrcr13b nc13b c3 vss rsil w=4e-6 l=1.5e-6 b=0 m=1
-xrcr24a c2 nc24a vss rsil w=4e-6 l=1.5e-6 b=0 m=1
-lcr24 nc24a nc24b 40p
-xrcr24b nc24b c4 vss rsil w=4e-6 l=1.5e-6 b=0 m=1
+xrcr13 c1 nc13 vss rsil w=4e-6 l=4.4e-6 b=0 m=1
+lcr13 nc13 c3 40p
+xrcr24 c2 nc24 vss rsil w=4e-6 l=4.4e-6 b=0 m=1
+lcr24 nc24 c4 40p
 * each segment's emitter return
 le1 e1 vss {lemit}
 le2 e2 vss {lemit}

@@ -204,7 +204,9 @@ and sags by 103 mV. The seeded kick at Psat decays by 40.0 dB. At +11 dBm,
 `make flow` (and bench `logic_flow`) runs OpenROAD-flow-scripts on
 `rtl/pa_cal.sv` at 50 MHz, timed at the kit's slow and fast Liberty corners
 with a 5 % derate, then the kit's KLayout filler over the die and the
-flow's KLayout DRC. Bench `logic_flow` in CI-ed668ba:
+flow's KLayout DRC. The power grid (`flow/pdn.tcl`) is the kit's with its
+TopMetal2 ring 7 um wide, so that the block alone meets the kit's global
+TopMetal2 density. Bench `logic_flow` in CI-ed668ba:
 
 | Figure | Value |
 |---|---|
@@ -257,7 +259,7 @@ Verilog 13, Tcl 8.6 with tcllib, the IHP SG13G2 kit under `$PDK_ROOT`, and
 | `make core` | draws `pa_cell` and `pa_ref` (`layout/pa_core.tcl`), DRC, LVS, extraction, then `sp`, `cal` and `mag` on the extracted core |
 | `make crossings` | each block's shortest bench, `cal` and `sp` between the corners (`signoff/crossings.toml`); outside CI |
 | `make cal` | pa_cal's whole Icarus bench on the bias-loop model (`make cal-bench`: the reset test, the logic's checks, the listed misses), the model's calibration over 1000 seeds at the five corners (`make cal-seeds`, about 2 min), then the OpenROAD flow (`make flow`) |
-| `make model` | the model fitted and run at the five corners (bench `model`), its agreement with the transistors at tt (`agree`, about 25 min of CPU) and the check of the transient's setting (`agree_check`, about 35 min) |
+| `make model` | the model fitted and run at the five corners (bench `model`), its agreement with the transistors at tt (`agree`, about 20 min of CPU) and the check of the transient's setting (`agree_check`, about 35 min) |
 | `make compress` | compression sweeps of the extracted amplifier at the five corners, 50-70 min of CPU each, recorded in `doc/compress.md` and `doc/compress_CORNER.csv` (outside CI) |
 | `make datasheet` | `doc/datasheet.md` and its plots `doc/plots/ds_*.png` from the last sign-off run (`make test` or `make signoff`), the recorded sweeps, the model's seeds and a calibration waveform at tt; `RUN_NAME=...` names the run |
 

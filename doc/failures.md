@@ -407,25 +407,47 @@ unless a scratch run is named; figures from scratch runs are marked so.
     was also tried and dropped: it cost a third less, but the peak currents
     that rows judge read 2 % lower (iq_off_peak 0.136 against 0.139 mA).
 
-53. **The kick's base run cost as much as the kick, and the strap between
-    the pairs was not symmetric.** The seeded kick was read against an
-    unkicked twin run (20 of kick's 42 CPU minutes). Read instead as the
-    kicked finger's midpoint less the same finger's in segments 2, 3 and 4
-    of the one kicked run (scratch runs, 2026-12-22), the differences under
-    +4 dBm carried 30-50 uV near the carrier before the kick at tt and
-    fast_cold (segment 1 against 3 and 4). Cause: each odd-mode strap
-    (note 32) had its 10 ohm rsil at one end, and the kit's rsil carries
-    capacitance at its ends, so segment 1 and segment 3 saw different
-    straps and the drive entered the pairs' odd mode. Fix: each strap's
-    resistor split into two 5 ohm halves, one at each end (`pa_core`):
-    unkicked, the differences stay at 0.2-0.7 pV in every window at tt.
-    With the strap symmetric the kick decays by 120.3 dB at tt and
-    71.7 dB at fast_cold under drive, where the growth of note 32 left
-    9.43 dB (scratch runs of bench `kick`, 2026-12-22). A strap with its
-    resistor at its middle (two 20 pH halves) gave the same symmetry but
-    three times the time steps at fast_cold; with the split resistor KLU
-    finds no operating point for the driven run at tt, and that run falls
-    back to Sparse 1.3 (`drive::simulate`).
+53. **The kick's base run cost as much as the kick.** The seeded kick was
+    read against an unkicked twin run (20 of kick's 42 CPU minutes in
+    CI-ed668ba). Fix: the kicked finger's midpoint less the same finger's
+    in segments 2, 3 and 4 of the one kicked run (bench `kick`). Scratch
+    runs of 2026-12-22 20:44-20:53: 44.1 dB at tt and 11.4 dB at fast_cold
+    under drive, 126-131 dB idle, 21 CPU minutes in all. The differences
+    against segments 3 and 4 carry 30-50 uV near the carrier before the
+    kick, though. Cause: each odd-mode strap (note 32) has its 10 ohm rsil
+    at one end, and the kit's rsil carries capacitance at its ends, so
+    segments 1 and 3 see different straps and the drive enters the pairs'
+    odd mode; at fast_cold a 153 GHz tone in those differences rises from
+    19 to 32 uV between 3-6 and 12-15 ns. Fourth attempt on the kick row
+    (scratch runs of 2026-12-22 20:57-22:45): each strap's resistor split
+    into two halves, one at each end. Before the kick the differences
+    then read 0.7-1.3 pV, and the kick decayed by 121.7 dB at tt and
+    71.3 dB at fast_cold under drive (the pairs' 36 GHz mode held level at
+    29-34 nV from 3-6 to 12-15 ns there). It was not kept: with halves of
+    4/1.6 um KLU found no operating point for the driven runs at tt (and
+    Sparse 1.3 then cost 2.6 times the CPU); with 4/1.5 um Sparse found
+    none for the model's collector-load deck at slow_hot ('The
+    temperature limiting function received NaN'); with the resistor at
+    the strap's middle (two 20 pH halves) the driven run took three times
+    the time steps at fast_cold; with one resistor on opposite ends of
+    the two straps KLU found no operating point at tt or fast_cold. The
+    KLU failures each named the run-mode replica's saturated finger
+    (note 46). Open: the symmetric strap waits for operating points that
+    converge at every corner.
+
+54. **PAE at OP1dB misses its stretch limit at slow_hot** (7.53 % against
+    10 %, bench `model`). Analysis: at the specification's 24 mA and
+    1.9 V the cell alone draws 45.6 mW, so 10 % asks 4.6 mW of added
+    power at 1 dB of compression, about 7.3 dBm out with 10 dB of gain,
+    where a class-A stage with 1 V of swing above the knee gives about
+    26 % at saturation and well under half that at OP1dB; the bias
+    blocks' 3.6 mW add another 0.6 point. Attempts (scratch runs of
+    2026-12-22 20:35-22:20, the output DC block, which also sets the
+    load line at slow_hot): (1) 60 fF in place of 6 pF: the model's PAE
+    9.87 % and OP1dB +1.04 dB at slow_hot, but the gain variation
+    2.59 dB at fast_cold against 2 and mu 1.000 at 1 GHz (bench `sp`);
+    (2) 0.2 pF: PAE 8.25 %, OP1dB 6.40 dBm at slow_hot, gain +0.35 dB,
+    mu 1.0001 at 1 GHz, flatness 1.00 dB. Kept: 6 pF. Open.
 
 ## Open (listed in signoff/pending)
 

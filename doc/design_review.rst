@@ -183,7 +183,7 @@ Second round (S1-S15)
      - An odd mode under drive
      - high
      - ``kick_decay`` (bench ``kick``, tt and fast_cold, idle and +4 dBm)
-     - open: met at tt and idle at fast_cold; at fast_cold under +4 dBm the pairs' mode still grows (9.43 dB, CI-6e4d409); three attempts recorded in the failure notes and ``signoff/pending``. At fast_hot and Psat the seeded kick decays by 40.0 dB (``make compress``)
+     - open: met idle at both corners (126-131 dB) and at tt under +4 dBm (44.1 dB); at fast_cold under +4 dBm the segment differences keep a growing 153 GHz tone (11.39 dB, CI-665fe72). Four attempts recorded in the failure notes and ``signoff/pending``; the fourth, the odd-mode straps made symmetric, met the row at both corners in scratch runs but broke operating points (failure note 53). At fast_hot and Psat the seeded kick decays by 40.0 dB (``make compress``)
    * - S10
      - The load line, and the gain it costs
      - high

@@ -55,13 +55,12 @@ the bias loop sees one load in every mode.
 
 ## Results
 
-Figures from one run, named **CI-ed668ba** below: `.ci/run` on a clean clone
-of commit ed668ba with an empty HOME, 2026-12-22 18:26-19:07. Its `signoff
-run signoff/pa_cell.toml` ended **SIGNOFF PASS** (DRC, LVS and extraction of
-the drawn core). Its `signoff run signoff/eband_pa.toml` ended **SIGNOFF
-OPEN**: every item passed but the two rows listed in `signoff/pending`
-(the kick row at fast_cold and the flow's DRC), and all three planted
-faults were caught. Only SIGNOFF PASS is a sign-off. Every row is on
+Figures from one run, named **CI-665fe72** below: `.ci/run` on a clean
+clone of commit 665fe72 with an empty HOME, 2026-12-22 22:59-23:30. Its
+`signoff run signoff/pa_cell.toml` ended **SIGNOFF PASS** (DRC, LVS and
+extraction of the drawn core). Its `signoff run signoff/eband_pa.toml`
+ended **SIGNOFF OPEN**: every item passed but the kick row at fast_cold,
+listed in `signoff/pending`, and all three planted faults were caught. Only SIGNOFF PASS is a sign-off. Every row is on
 the extracted `pa_cell` and `pa_ref`; the H-trees are the drawn straps'
 inductances from a microstrip formula. "Worst" is over the five corners (tt;
 slow_cold, slow_hot: ss, wcs, 1.9 V; fast_cold, fast_hot: ff, bcs, 2.1 V;
@@ -85,21 +84,26 @@ slow_cold, slow_hot: ss, wcs, 1.9 V; fast_cold, fast_hot: ff, bcs, 2.1 V;
 | Cell's peak current while DONE is low (own row) | <= 0.5 mA | 0.145 mA | 0.153 mA (slow_cold) | met |
 | Cell's peak in the 200 ns after DONE (own row) | <= 1.1 x final | 1.005 | 1.006 (fast_cold seed 22) | met |
 | Brown-out: Iq after the new search; cell while POR_N low (own rows, tt) | 6 %; 0.5 mA | 1.04 %; 0.140 mA | - | met |
-| Kick decay, idle and +4 dBm (own row, tt and fast_cold) | >= 20 dB | 54.6 dB | 9.43 dB (fast_cold, +4 dBm) | **missed** (pending) |
+| Kick decay, idle and +4 dBm (own row, tt and fast_cold) | >= 20 dB | 44.1 dB | 11.39 dB (fast_cold, +4 dBm) | **missed** (pending) |
 | OP1dB at 73 GHz (model) | >= 5 dBm | 6.96 dBm | 6.05 dBm (slow_hot) | met |
 | Model against stepped transient, tt | within 1 dB | 0.14 dB | - | met |
 | Saturated output power (stretch) | >= 8 dBm | 12.68 dBm | 11.09 dBm (slow_hot) | met |
 | PAE at OP1dB (stretch) | >= 10 % | 8.99 % | 7.54 % (slow_hot) | **missed** (pending) |
 | Logic bench failures | 0 | 0 | - | met |
 | Logic flow: setup, hold slack | >= 0 ns | 1.64 ns; 0.13 ns | - | met |
-| Logic flow: DRC markers | 0 | 1 (TM2.c/d, a global density rule) | - | **missed** (pending) |
+| Logic flow: DRC markers | 0 | 0 | - | met |
 
 The networks are matched to the extracted core: on the schematic alone,
 which carries no wiring capacitance once the layout exists, the same
 networks give 5.21 dB at slow_hot (`signoff sim ... sp --corner slow_hot
 --schematic`, run of 2026-12-22 05:43), against 9.42 dB extracted.
 
-The project's own rows (design review, `doc/design_review.rst`), CI-ed668ba:
+The kick row reads the kicked finger's segment against the other three
+in one run (failure note 53); against segments 3 and 4 the drive leaves
+30-50 uV near the carrier, which the odd-mode straps' one-sided resistor
+lets in, and at fast_cold a 153 GHz tone there rises from 19 to 32 uV.
+
+The project's own rows (design review, `doc/design_review.rst`), CI-665fe72:
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -125,12 +129,12 @@ segments' collector load, the base node's capacitance and feed, the DC
 family of the power finger with its base forced behind the ballast (R9),
 isothermal and 10 K warmer, and a thermal step. The model then runs each
 input power alone from the operating point for 60 ns, in steps of
-100 ps. Figures of bench `model` in CI-ed668ba:
+100 ps. Figures of bench `model` in CI-665fe72:
 
 | Corner | OP1dB | Psat | PAE at OP1dB | Gain | OP1dB over 12-13 ns |
 |---|---|---|---|---|---|
 | tt | 6.96 dBm | 12.68 dBm | 8.99 % | 11.43 dB | 8.03 dBm |
-| slow_cold | 7.05 dBm | 11.72 dBm | 9.80 % | 11.71 dB | 8.01 dBm |
+| slow_cold | 7.05 dBm | 11.72 dBm | 9.80 % | 11.71 dB | 8.02 dBm |
 | slow_hot | 6.05 dBm | 11.09 dBm | 7.54 % | 10.20 dB | 6.37 dBm |
 | fast_cold | 8.68 dBm | 13.69 dBm | 12.44 % | 13.02 dB | 11.00 dBm |
 | fast_hot | 7.84 dBm | 14.10 dBm | 10.34 % | 12.10 dB | 9.13 dBm |
@@ -140,14 +144,15 @@ spread 0.063 mV/K, the anchor's base offset 0.09 mV, the base node's
 capacitance spread 0.14 %, the thermal step's time constant 0.6 %. Its
 thermal time constant is 12.1-12.7 ns at the five corners.
 
-Against the transistors at tt (bench `agree`: stepped amplitudes of 13 ns
-each from the calibrated operating point, read over 12-13 ns; CI-ed668ba,
-25 min of ngspice time), the transistors' OP1dB
-is 6.81 dBm at Pin -3.90 dBm, 0.14 dB from the model's settled 6.96 dBm. Over the same 12-13 ns the
-model reads 8.02 dBm, 1.21 dB away: the model's slow bias state settles
+Against the transistors at tt (bench `agree`: a small-signal point and two
+amplitudes 1.5 dB apart around the model's Pin1dB, 13 ns each from the
+calibrated operating point, read over 12-13 ns; CI-665fe72, 18 min of
+ngspice time), the transistors' OP1dB is 6.81 dBm at Pin -3.90 dBm,
+0.14 dB from the model's settled 6.96 dBm. Over the same 12-13 ns the
+model reads 8.03 dBm, 1.21 dB away: the model's slow bias state settles
 more slowly than the transistors' bias, and its cell current falls a
-little with drive (23.39 to 23.25 mA) where the transistors' rises (24.88
-to 25.32 mA from Pin -5.0 to -2.0 dBm). The row compares settled figures;
+little with drive (23.35 to 23.27 mA) where the transistors' rises (24.95
+to 25.16 mA from Pin -4.22 to -2.72 dBm). The row compares settled figures;
 the rest is a listed model fault (failure note 47). The check of the
 setting, 0.1 ps and reltol 1e-5 against 0.2 ps and 1e-4 at Pin -3.47 dBm
 (the model's Pin1dB) over 12-13 ns, differs by 0.035 dB (bench
@@ -206,14 +211,14 @@ and sags by 103 mV. The seeded kick at Psat decays by 40.0 dB. At +11 dBm,
 with a 5 % derate, then the kit's KLayout filler over the die and the
 flow's KLayout DRC. The power grid (`flow/pdn.tcl`) is the kit's with its
 TopMetal2 ring 7 um wide, so that the block alone meets the kit's global
-TopMetal2 density. Bench `logic_flow` in CI-ed668ba:
+TopMetal2 density. Bench `logic_flow` in CI-665fe72:
 
 | Figure | Value |
 |---|---|
 | Die | 152.6 um square (37.5 um core margin, for fill) |
 | Worst setup slack, both corners | 1.64 ns |
 | Worst hold slack | 0.13 ns |
-| DRC markers | 1: TM2.c/d, TopMetal2's global density 24.2 % against 25 % |
+| DRC markers | 0 (TopMetal2's global density 27.8 %, against 24.2 % with the kit's ring: scratch runs of `flow/run.sh`, 2026-12-22) |
 | Logic power, fast corner | 0.089 mW (OpenSTA's default activity) |
 
 Runs outside CI, recorded here (`make crossings`, 2026-12-22 04:33, the
@@ -233,13 +238,15 @@ and the comparator reference's settling at 80 ns (settled at 90 ns;
 calibration there still ends within 0.72 %).
 
 CI's time: `.ci/run` prints the wall time of `make test` and the CPU time of
-all it ran. CI-ed668ba, on 8 cores with nothing else running: 40 min 19 s
-wall, **168.1 min** of user and 1.4 min of system CPU, over the 150 min
-that keeps CI within 120 minutes on 2 cores (listed in `signoff/pending`).
-The largest shares, summed run times of each bench: kick 42 min, cal (70
-cold starts) 32 min, agree 27 min, cal_model 13 min, startup 11 min, model
-10 min. CI-6e4d409, before the model, agree, cal_model and the flow were
-in: 23 min 40 s wall, 79.6 min user CPU.
+all it ran. CI-665fe72, on 8 cores with nothing else running: 31 min 19 s
+wall, **138.7 min** of user and 1.2 min of system CPU, under the 150 min
+that keeps CI within 120 minutes on 2 cores. The largest shares, summed
+run times of each bench: cal (75 cold starts) 27 min, kick 22 min, agree
+21 min, cal_model 15 min, startup 11 min, model 10 min, the planted
+model slip 8 min. CI-ed668ba, the run before it,
+took 168.1 min: bench cal then ran 1.4 us past POR_N, kick ran an
+unkicked twin of each run, and agree ran three amplitudes (failure note
+52).
 
 ## Set-up and the two commands
 

@@ -337,7 +337,7 @@ unless a scratch run is named; figures from scratch runs are marked so.
     30.0 % but Metal3 down to 33.8 % (1 marker, M3.j/k: the kit's filler
     keeps Metal1-Metal5 fill from under TopMetal1); TopMetal1 at the kit's
     5 um and TopMetal2 at 7 um gives TopMetal2 27.8 %, Metal3 35.4 % and
-    no marker.
+    no marker (bench `logic_flow` in CI-665fe72: 0).
 
 46. **A driven transient is not at rest at its start.** From the operating
     point, with no drive, the cell's current falls from 23.75 to 18.85 mA
@@ -406,6 +406,7 @@ unless a scratch run is named; figures from scratch runs are marked so.
     at the same 1.5 dB spacing. A cold start's 0.5 ns step limit at 1 ns
     was also tried and dropped: it cost a third less, but the peak currents
     that rows judge read 2 % lower (iq_off_peak 0.136 against 0.139 mA).
+    CI-665fe72 took 138.7 min of user CPU (31 min wall).
 
 53. **The kick's base run cost as much as the kick.** The seeded kick was
     read against an unkicked twin run (20 of kick's 42 CPU minutes in

@@ -196,7 +196,10 @@ The transistors miss the OP1dB limit at slow_hot, where the model reads
 6.05 dBm, 1.54 dB high: there the cell's current falls a little with drive
 (23.8 to 23.1 mA), where at tt it rises by 5 %, and the model holds
 neither (failure note 47). The sign-off judges the model, as the
-specification asks; the miss stands in `signoff/pending`.
+specification asks; the miss stands in `signoff/pending`. Bench `agree`
+at slow_hot reads the same 4.51 dBm, and 4.67 dBm with the output DC
+block at 0.2 pF in place of 6 pF (scratch runs of 2026-12-22, failure
+note 50).
 
 At fast_hot and Psat the CB device's Vce peaks at 2.27 V, past the model
 card's vce_max 1.6 V (R8); Vcb peaks at 1.68 V; one CB device's base

@@ -384,7 +384,11 @@ unless a scratch run is named; figures from scratch runs are marked so.
     23.1 mA), where at tt it rises by 5 %; beta is lowest there, and the
     rectified base current drops the bases through the feed. The model's
     slow state does not hold this (note 47), and agreement is specified at
-    tt only (0.14 dB). Open: no attempt yet.
+    tt only (0.14 dB). Attempt (bench `agree` at slow_hot, scratch runs of
+    2026-12-22 23:37-00:06): the output DC block at 0.2 pF in place of
+    6 pF, which raised the model's OP1dB there by 0.35 dB (note 54),
+    gives the transistors 4.67 dBm against 4.51 dBm with 6 pF by the same
+    bench (small-signal gain 9.75 against 9.42 dB). Open.
 
 51. **The model's Psat at fast_cold depends on its time step**: 14.86 dBm
     at 50 ps, 13.69 dBm at 100 ps (CI-ed668ba); OP1dB and PAE at OP1dB

@@ -101,7 +101,8 @@ networks give 5.21 dB at slow_hot (`signoff sim ... sp --corner slow_hot
 The kick row reads the kicked finger's segment against the other three
 in one run (failure note 53); against segments 3 and 4 the drive leaves
 30-50 uV near the carrier, which the odd-mode straps' one-sided resistor
-lets in, and at fast_cold a 153 GHz tone there rises from 19 to 32 uV.
+lets in, and at fast_cold a 153 GHz tone there rises from 19 to 32 uV
+(bench `kick` in CI-665fe72).
 
 The project's own rows (design review, `doc/design_review.rst`), CI-665fe72:
 

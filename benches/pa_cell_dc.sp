@@ -17,5 +17,7 @@ xseg brf brep vcb vcbr cout crep 0 pa_cell
 .tran 1n 1u
 .meas tran icout_ma find par('1e3*i(vic)') at=1u
 .meas tran icrep_ma find par('1e3*i(vir)') at=1u
-.meas tran rep_ratio find par('i(vir)/i(vic)') at=1u
+* take the ratio of the two measures: a par() ratio is a B-source that
+* overflows at the cold operating point, where both currents are near zero
+.meas tran rep_ratio param='icrep_ma/icout_ma'
 .end

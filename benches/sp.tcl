@@ -51,7 +51,8 @@ wrdata $data S_1_1 S_2_1 S_1_2 S_2_2
 
 if {$argv eq "sweep"} {
     # Design review R4: L_cbb and L_emit each at 0.5, 1 and 1.5 times their
-    # estimates (8 pH; 0.25 pH a segment); the least mu over the nine.
+    # estimates (8 pH; 0.25 pH a segment, the drawn return rounded up); the
+    # least mu over the nine.
     set least Inf
     foreach k1 {0.5 1 1.5} {
         foreach k2 {0.5 1 1.5} {

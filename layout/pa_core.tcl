@@ -54,6 +54,11 @@ proc ties {x1 y1 x2 y2} {
     r psd [expr {$x1-0.2}] [expr {$y1-0.2}] [expr {$x2+0.2}] [expr {$y2+0.2}]
     r psc $x1 $y1 $x2 $y2
 }
+# clear a box of one layer
+proc clear {layer x1 y1 x2 y2} {
+    box [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
+    erase $layer
+}
 proc put {cell x y} {
     box 0 0 0 0
     getcell $cell child 0 0 parent ${x}um ${y}um
@@ -91,9 +96,10 @@ proc transistors {c kind} {
     global ycb
     put npn13G2 $c 0
     put npn13G2 $c $ycb
-    # emitter on the ground plane through its own via stack
-    r metal2 [expr {$c-0.925}] -6.8 [expr {$c+0.925}] -0.785
-    r via1 [expr {$c-0.825}] -6.7 [expr {$c+0.825}] -4.2
+    # emitter into the ground plane through its own strap and via1, just
+    # below the CE row's opening in the plane
+    r metal2 [expr {$c-0.925}] -4.3 [expr {$c+0.925}] -0.785
+    r via1 [expr {$c-0.825}] -4.2 [expr {$c+0.825}] -1.75
     # CE collector to CB emitter
     r metal1 [expr {$c-0.45}] 1.01 [expr {$c+0.45}] 1.6
     r via1 [expr {$c-0.45}] 1.2 [expr {$c+0.45}] 1.55
@@ -174,6 +180,35 @@ proc rb {c} {
     return [list $fx $t1]
 }
 
+# ---- the ground plane (Metal1) ----
+# Metal1 is the plane: above it the fingers need Metal1 only for their own
+# strips, and every strap's height is counted from it. It is solid except for
+# an opening round each finger's base, emitter and collector strips in the CE
+# and CB rows and under its collector's Metal2 and cout stack, and a slot 1.2
+# wide under each base lane and its Rb. These hold down the capacitance that
+# the plane adds to cout (4.4 fF a segment, against 5.5 fF with the plane
+# closed round the stacks; the output match is tuned to the extracted core)
+# and to the bases, and leave no plate wider than 35 um (Slt.i). The slots
+# break under the manifold lines, so that the return under brf and brep runs
+# along the segment. Dummies sit on the plane.
+proc openings {c} {
+    global ycb ybot ybr1 ybr2
+    clear metal1 [expr {$c-2.85}] -1.6 [expr {$c+1.225}] 1.85
+    clear metal1 [expr {$c-1.225}] [expr {$ycb-1.6}] [expr {$c+2.85}] [expr {$ycb+1.85}]
+    clear metal1 [expr {$c-1.6}] [expr {$ycb+1.85}] [expr {$c+1.6}] [expr {$ycb+5.85}]
+    clear metal1 [expr {$c-2.85}] $ybr2 [expr {$c-1.65}] -1.6
+    clear metal1 [expr {$c-2.85}] $ybot [expr {$c-1.65}] $ybr1
+}
+# substrate ties in one row under the plane from x1 to x2, between the slots
+# of the fingers at cols
+proc tie_row {x1 x2 cols} {
+    foreach c $cols {
+        ties $x1 -6.3 [expr {$c-3.25}] -4.7
+        set x1 [expr {$c-1.25}]
+    }
+    ties $x1 -6.3 $x2 -4.7
+}
+
 # ---- the vertical plan below the CE row (um) ----
 # CDV lies over the CE and CB rows down to 16.8 below the CE row; the upper
 # Cb row starts under it, TopMetal1 1.64 apart (TM1.b).
@@ -187,12 +222,17 @@ set ye1 [expr {$ye2 - 0.6}]
 set yl_top [expr {$ye2 - 1.6}]
 set yl_bot [expr {$yl_top - 2.4}]
 set ym [expr {($yl_top + $yl_bot) / 2}]
-# Rb's base end just under the ground plane: its pad (0.05 over the pin)
-# keeps M1.b (0.18) to the plane's bottom at -7.0
+# Rb's base end just under the substrate ties, its pad (0.05 over the pin)
+# at -7.18, in its slot of the plane
 set yrb0 [expr {-7.0 - 0.18 - 0.05 - [lindex [pinbox pa_rb 1] 3]}]
 # DC lines under Rb
 set yd_top [expr {$yrb0 + [lindex [pinbox pa_rb 0] 1] - 2.5}]
 set yd_bot [expr {$yd_top - 2.0}]
+# the plane: from just above Rb's far pins to the top of the cout manifold;
+# its slots break from 2 below brf to 2 above brep
+set ybot [expr {$yrb0 + [lindex [pinbox pa_rb 0] 3] + 0.25}]
+set ybr1 [expr {$yl_bot - 2.0}]
+set ybr2 [expr {$ye2 + 2.0}]
 
 # ============================ pa_cell ============================
 load pa_cell
@@ -204,10 +244,19 @@ set bx2 [expr {$xl - 1.6}]
 set bx1 [expr {$bx2 - $cdcb_w}]
 set dx2 [expr {$bx1 - 5.1}]
 set dx1 [expr {$dx2 - $cdcr_w}]
-# ground plane (Metal1) with substrate ties under the row
-r metal1 [expr {$dx1 - 1.0}] -7.0 $xr -4.0
-ties [expr {$dx1 - 0.5}] -6.3 [expr {$xr - 0.5}] -4.7
+# ground plane: the ends' decoupling down to y = -10, the fingers' columns down
+# to Rb's far pins, as far as the brep join on the right
+set x2 [expr {$xr + 2.5}]
+r metal1 [expr {$dx1 - 1.0}] -10.0 $x2 [expr {$ycb + 11.8}]
+r metal1 $xl $ybot $x2 -10.0
+set cols {}
+for {set col 1} {$col < $ncol - 1} {incr col} {
+    lappend cols [expr {$col * $pitch}]
+}
+foreach c $cols { openings $c }
+tie_row [expr {$dx1 - 0.5}] [expr {$xr - 0.5}] $cols
 set rep_x {}
+set pow_c {}
 set pow_x {}
 for {set col 0} {$col < $ncol} {incr col} {
     set c [expr {$col * $pitch}]
@@ -226,6 +275,7 @@ for {set col 0} {$col < $ncol} {incr col} {
     if {$kind eq "power"} {
         stack 1 3 [expr {$fx-0.3}] [expr {$yd_top-0.9}] [expr {$fx+0.3}] [expr {$yd_top-0.3}]
         lappend pow_x $fx
+        lappend pow_c $c
     } else {
         lappend rep_x $fx
     }
@@ -233,7 +283,6 @@ for {set col 0} {$col < $ncol} {incr col} {
 # manifold line brf (metal3 and metal4) to the last finger's stack; brep
 # (metal5) above it from the first replica's TopVia1 to its pin
 set x1 -1.0
-set x2 [expr {$xr + 2.5}]
 set xm2 [expr {$nfing * $pitch + 1.5}]
 r metal3 $x1 $yl_bot $xm2 $yl_top
 r metal4 $x1 $yl_bot $xm2 $yl_top
@@ -272,7 +321,8 @@ r metal6 [expr {$dx2 - 3.0}] 4.2 [expr {$sx + 0.9}] 6.1
 stack 3 6 [expr {$sx - 0.9}] 4.2 [expr {$sx + 0.9}] 6.1
 stack 1 5 [expr {$dx1 + 0.5}] -6.5 [expr {$dx2 - 0.5}] -4.2
 # CDV over the CE and CB rows at the vcb tap (between fingers 5 and 6), its
-# bottom plate on the ground plane through stacks beside and on the emitters;
+# bottom plate on the ground plane through stacks beside the emitters and on
+# their vias;
 # TopMetal1 keeps TM1.b to the cout stacks above
 set xmid [expr {6.5 * $pitch}]
 set vx1 [expr {$xmid - $cdv_w/2}]
@@ -283,11 +333,11 @@ put pa_cdv $vx1 $vy1
 for {set col 1} {$col < $ncol - 1} {incr col} {
     set c [expr {$col * $pitch}]
     if {$c - 0.825 > $vx1 && $c + 0.825 < $vx2} {
-        stack 2 5 [expr {$c-0.825}] -6.7 [expr {$c+0.825}] -4.2
+        stack 2 5 [expr {$c-0.825}] -4.2 [expr {$c+0.825}] -1.75
     }
-    # not between fingers 5 and 6, where vcb comes down
-    if {$c + 1.2 > $vx1 && $c + 4.4 < $vx2 && abs($c + 3.6 - $xmid) > 1.0} {
-        stack 1 5 [expr {$c+1.2}] -6.7 [expr {$c+4.4}] -4.2
+    # not between fingers 5 and 6, where vcb comes down; clear of the slots
+    if {$c + 1.4 > $vx1 && $c + 4.1 < $vx2 && abs($c + 3.6 - $xmid) > 1.0} {
+        stack 1 5 [expr {$c+1.4}] -6.7 [expr {$c+4.1}] -4.2
     }
 }
 # RDV under CDV below the ground plane, centred between the Rb of fingers
@@ -300,6 +350,8 @@ set qtop [expr {$ry + [lindex $pins 1 3]}]
 set qbot [expr {$ry + [lindex $pins 0 1]}]
 set qx1 [expr {$xmid - 2.4}]
 set qx2 $xmid
+# open the plane round RDV's pins and stacks
+clear metal1 [expr {$rx + [lindex $pins 0 0] - 0.25}] [expr {$qbot - 0.7}] [expr {$qx2 + 0.25}] [expr {$qtop + 0.7}]
 stack 1 4 $qx1 [expr {$qtop-0.05}] $qx2 [expr {$qtop+0.45}]
 r metal4 $qx1 [expr {$qtop-0.05}] $qx2 3.6
 r via3 [expr {$xmid-0.9}] 2.6 [expr {$xmid-0.3}] 3.6
@@ -326,10 +378,12 @@ puts [format "pa_cell: %.1f x %.1f um, finger pitch %.2f um" [expr {[lindex $seg
 # ============================ pa_ref ============================
 load pa_ref
 put npn13G2 0 0
-r metal1 -7.0 -7.0 7.0 -4.0
-ties -6.3 -6.3 6.3 -4.7
-r metal2 -0.925 -6.8 0.925 -0.785
-r via1 -0.825 -6.7 0.825 -4.2
+# ground plane as a finger's, up to the collector's end
+r metal1 -7.0 $ybot 7.0 5.0
+openings 0
+tie_row -6.3 6.3 0
+r metal2 -0.925 -4.3 0.925 -0.785
+r via1 -0.825 -4.2 0.825 -1.75
 # collector up to qc (metal2)
 r metal1 -0.45 1.01 0.45 1.6
 r via1 -0.45 1.2 0.45 1.55
@@ -376,6 +430,17 @@ foreach {tx ty orient} [list $txl $tyb 0 [expr {-$txl}] $tyb h $txl [expr {-$tyb
 }
 box 0 0 0 0
 getcell pa_ref child 0 0 parent 0um ${tyb}um
+# the block's ground plane (Metal1) in the gaps: along the centre line, where
+# it meets each segment's plane over the segment's whole width (the cout
+# side), and up and down the centre column, where it meets the dummy ends and
+# Qref's plane; the straps of the three trees run over it
+set bx [expr {-$txl - [lindex $seg_box 0]}]
+set by [expr {-$tyb - [lindex $seg_box 1]}]
+r metal1 -$bx [expr {-$gap_y/2}] $bx [expr {$gap_y/2}]
+r metal1 [expr {-$gap_x/2}] -$by [lindex $ref_box 0] $by
+r metal1 [lindex $ref_box 2] -$by [expr {$gap_x/2}] $by
+r metal1 [lindex $ref_box 0] [expr {$tyb + [lindex $ref_box 3]}] [lindex $ref_box 2] $by
+r metal1 [lindex $ref_box 0] -$by [lindex $ref_box 2] [expr {$tyb + [lindex $ref_box 1]}]
 # tap positions: x of a pair's taps, y of each tree's line in the lower pair
 set xt [expr {-($txl + $xmid)}]
 set y_cout [expr {$tyb + $ycb + 7.8}]
@@ -396,14 +461,42 @@ foreach s {-1 1} {
         strap brf pair-segment metal7 $w_brf 0 [expr {$s*$y_brf}] x [expr {$t*$xt}]
     }
 }
-# each finger's emitter strap (Metal2) to its via stack on the plane: the
-# partial self-inductance of a straight bar, L = 0.2 l (ln(2l/(w+t)) + 0.5
-# + 0.2235 (w+t)/l) pH, l in um (Grover, Inductance Calculations, the straight
-# bar of rectangular cross section); l from the emitter's centre to its vias' centre
-set l 5.45
-set wt [expr {1.85 + 0.49}]
-set le [expr {0.2 * $l * (log(2*$l/$wt) + 0.5 + 0.2235*$wt/$l)}]
-puts [format "emitter strap metal2 width 1.85 um length %.2f um: L %.2f pH a finger, %.2f pH for 12 in parallel" $l $le [expr {$le/12}]]
+# ---- the emitter return, L_emit a segment ----
+# Mutual inductance of two equal parallel filaments l long, d apart:
+# M = 0.2 l (ln(l/d + sqrt(1 + l^2/d^2)) - sqrt(1 + d^2/l^2) + d/l) pH, l and
+# d in um (Grover, Inductance Calculations, mutual inductance of equal
+# parallel filaments). A bar's self-inductance is the same with d the
+# geometric mean distance of its cross section from itself, 0.2235 (w + t)
+# for a rectangle (Grover, Inductance Calculations, geometric mean distance
+# of a rectangle); unlike the long-bar formula it holds for short bars.
+proc mutual {l d} {
+    expr {0.2 * $l * (log($l/$d + sqrt(1 + ($l/$d)**2)) - sqrt(1 + ($d/$l)**2) + $d/$l)}
+}
+proc self {l w t} {
+    mutual $l [expr {0.2235 * ($w + $t)}]
+}
+# Each power finger's Metal2 strap runs from its emitter's centre to the far
+# edge of its via1 array (counting the array's own spread), then Via1 (0.54
+# high, the array's 1.65 x 2.45 section) down into the plane
+set l_strap 4.2
+set l_f [expr {[self $l_strap 1.85 0.49] + [self 0.54 1.65 2.45]}]
+puts [format "emitter strap metal2 width 1.85 um length %.2f um, via1 1.65 x 2.45 um: L %.2f pH a finger" $l_strap $l_f]
+# The ten power fingers' straps in parallel, with equal currents (the even
+# mode): L = (1/N^2) sum over i, j of L_ij, M between straps pitch apart
+set n [llength $pow_c]
+set sum 0.0
+foreach ci $pow_c {
+    foreach cj $pow_c {
+        set sum [expr {$sum + ($ci == $cj ? $l_f : [mutual $l_strap [expr {abs($ci - $cj)}]])}]
+    }
+}
+set l_emit [expr {$sum / $n**2}]
+# The plane adds nothing common: the base current returns in it under the
+# lanes, Cb and brf, the collector current round the CE and CB openings and
+# under cout, so the two part at each finger's vias; those paths belong to the
+# base and collector loops. The segment meets the block's plane over its
+# whole width, so no common path to a ground pin exists either.
+puts [format "emitter return: L_emit %.3f pH a segment, %d power fingers' straps and via1 in parallel with their mutual inductance; from the plane none (the returns part at the vias, and the segment meets the block's plane over its width); left out: the kit cell's own emitter stack, the plane's image" $l_emit $n]
 select top cell
 set core_box [box values]
 gds write $out/pa_core.gds

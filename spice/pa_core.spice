@@ -13,10 +13,18 @@
 *   vcb   Metal5      6 um x 62.9 um, 20.8 pH    6 um x 21.7 um, 7.2 pH
 * The mutual inductance between the trees and the plane's own return are
 * left out: no EM run of the block exists.
-* L_emit = 0.25 pH a segment: each finger's emitter reaches the plane
-* through its own stack, 2.3 pH a finger by Grover's straight-bar formula
-* (Inductance Calculations), 0.19 pH for twelve in parallel without their
-* mutual inductance; a third more stands for that and the plane's return.
+* L_emit = 0.25 pH a segment: the drawn return's 0.241 pH, which
+* layout/pa_core.tcl computes and prints, rounded up. Each power finger's
+* emitter goes into the Metal1 plane through its own Metal2 strap, counted
+* to the far edge of its via1 array, and the via: 1.62 pH a finger (Grover,
+* Inductance Calculations: equal parallel filaments, with a rectangle's
+* geometric mean distance for a bar's self-inductance); ten in parallel with
+* their mutual inductance. The plane under the segment adds no common path:
+* the base and collector currents part at each finger's vias, and the
+* segment meets the block's plane over its whole width. Left out: the kit
+* cell's own contacts up to its Metal2 emitter, the plane's image under the
+* straps (which lowers L), and the plane's paths to under brf and cout,
+* which belong to the base and collector loops (no EM solver).
 * The replica's lines (brep, its bases; vcbr, its CB rail; crep, its
 * collectors) carry DC only and join the four segments directly.
 * Ports: brf (manifold centre), brep (replica bases), vcb (CB rail centre),

@@ -10,6 +10,7 @@
 * Iq is the cell's current from its own pin vccpa. The replica's current is
 * the sum of its eight CB collectors (device probes: no meter in the IP).
 * Prints:
+*   logic_reset       1 when the logic drove its reset code 10000, 0 when it did not run
 *   iq_err_pct        100*|Iq_final - 24.0 mA|/24.0 mA, Iq_final the mean over the last 200 ns
 *   iq_dev_pct        the same, signed (for a sigma over the seeds)
 *   iq_precal_err_pct the same for (N/Nr)*Irep = 5*Irep at the reset code, the mean over
@@ -41,6 +42,11 @@ set xtrtol=7
 option gmin=1e-10
 save i(vvccpa) i(vvcc) i(vvddl) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(done) v(cal_err) {REPLICA_SAVE}
 run
+* the logic's own mark: the reset code 10000 (bit 4 high while POR_N is
+* low and while the bias settles); without the logic the code stays 00000
+meas tran d4max max v(xdut.d4)
+let logic_reset = d4max gt vhalf
+print logic_reset
 let iq = -i(vvccpa)
 let irep = {REPLICA_SUM}
 let ta = tstopv - 200e-9

@@ -21,7 +21,7 @@ proc bench::need {name} {
 # Set who (for messages), and dir, header and netlist from the sign-off.
 proc bench::init {name} {
     variable who $name
-    variable dir [need SIGNOFF_DIR]
+    variable dir [file normalize [need SIGNOFF_DIR]]
     variable header [need SIGNOFF_HEADER]
     variable netlist [need SIGNOFF_NETLIST]
 }
@@ -29,16 +29,28 @@ proc bench::init {name} {
 # Run one deck in the run folder and return its output. ngspice's exit
 # status, its error lines and a failed measure each end the bench; with
 # may_fail 1 a failed measure (and the lines that rest on it) only leaves
-# its figures unprinted, so that what was printed still counts.
+# its figures unprinted, so that what was printed still counts. A logic
+# that did not load ends the bench even then.
 proc bench::ngspice {name text {may_fail 0}} {
     variable dir
     variable who
     set deck [file join $dir $name.sp]
     set f [open $deck w]; puts $f $text; close $f
+    # run in the run folder, where d_cosim finds pa_cal.vvp
+    set here [pwd]
+    cd $dir
     set failed [catch {exec ngspice -b $deck 2>@1} out]
+    cd $here
     set f [open [file join $dir $name.log] w]; puts $f $out; close $f
     if {$failed} {
         error "$who: ngspice failed on $name.sp: [string range $out end-600 end]"
+    }
+    # refuse a run whose logic did not load: vvp's, the Icarus shim's and
+    # d_cosim's own messages, and the port counts d_cosim finds empty
+    foreach line [split $out \n] {
+        if {[regexp {Unable to open input file|mismatched XSPICE/co-simulator|d_cosim failed to load|Icarus shim failed|Cannot open shared library} $line]} {
+            error "$who: the calibration logic did not load in $name.sp (see $name.log): [string trim $line]"
+        }
     }
     foreach line [split $out \n] {
         if {$may_fail && [regexp {^\s*Error: (measure|RHS|&)|failed!$} $line]} continue
@@ -122,13 +134,32 @@ proc bench::finger_midpoint {} {
 
 # A cold-start deck (its title line dropped) with its includes inlined and
 # the replica's probes filled in: {REPLICA_SAVE} becomes the probes, and
-# {REPLICA_SUM} their sum.
+# {REPLICA_SUM} their sum. Copies the logic's build/pa_cal.vvp into the
+# run folder, where the deck opens it by a name without capitals.
 proc bench::cold_start {deck} {
     variable root
+    variable dir
+    variable who
+    set vvp [file join $root build pa_cal.vvp]
+    if {![file isfile $vvp]} { error "$who: $vvp is missing (make vvp): the cold start would run without its logic" }
+    file copy -force $vvp [file join $dir pa_cal.vvp]
     set f [open [file join $root $deck]]; set text [read $f]; close $f
     set text [expand [join [lrange [split $text \n] 1 end] \n] [file dirname [file join $root $deck]]]
     set p [replica_probes]
     return [string map [list {{REPLICA_SAVE}} [join $p] {{REPLICA_SUM}} [join $p " + "]] $text]
+}
+
+# Check that the logic acted in a cold start's output: cal_measure.spice
+# prints logic_reset 1 when the code's bit 4 rose (the reset code 10000),
+# which no node but the logic's output drives.
+proc bench::logic_ran {out} {
+    variable who
+    if {![regexp -line {^\s*logic_reset\s*=\s*(\S+)} $out -> v] || ![string is double -strict $v]} {
+        error "$who: the cold start printed no logic_reset: the logic's run is not shown"
+    }
+    if {$v < 0.5} {
+        error "$who: the cold start ran without its logic: the code never left 00000 (logic_reset = $v)"
+    }
 }
 
 # Run the calibration transient of bench cal; return {code iq_final}.
@@ -138,6 +169,7 @@ proc bench::calibrate {} {
     variable who
     set cal [cold_start benches/cal.sp]
     set out [ngspice cal "eband_pa $who: calibration transient\n.include \"$header\"\n.include \"$netlist\"\n$cal"]
+    logic_ran $out
     set code [expr {int(round([value $out cal_code]))}]
     if {[value $out cal_err_flag] > 0.5} { puts stderr "$who: note: CAL_ERR is high at code $code" }
     return [list $code [value $out iqf]]

@@ -177,15 +177,21 @@ set wave [file join $work cal_wave.txt]
 if {![regsub {(\nlet irep = [^\n]*\n)} $text "\\1set wr_singlescale\nlet code = (v(xdut.d4) gt vhalf)*16 + (v(xdut.d3) gt vhalf)*8 + (v(xdut.d2) gt vhalf)*4 + (v(xdut.d1) gt vhalf)*2 + (v(xdut.d0) gt vhalf)\nwrdata $wave iq code v(done)\n" text]} {
     error "datasheet: the cal deck has no 'let irep' line"
 }
-# run beside the kit's .spiceinit, which loads its compiled device models
+# run beside the kit's .spiceinit, which loads its compiled device models,
+# and beside the logic pa_cal.vvp, which the deck opens by that name
 set f [open [file join $work cal_wave.sp] w]; puts -nonewline $f $text; close $f
 file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $work
+file copy -force [file join $calrun spec cal tt pa_cal.vvp] $work
 set env(PDK) ihp-sg13g2
 set here [pwd]
 cd $work
 set rc [catch {exec ngspice -b cal_wave.sp > cal_wave.log 2>@1} err]
 cd $here
 if {$rc} { error "datasheet: the calibration waveform's run failed: see [file join $work cal_wave.log]" }
+# refuse a waveform without its logic (see bench::logic_ran)
+if {![regexp -line {^\s*logic_reset\s*=\s*1} [slurp [file join $work cal_wave.log]]]} {
+    error "datasheet: the calibration waveform ran without its logic: see [file join $work cal_wave.log]"
+}
 set rows {}
 set n 0
 foreach r [numbers $wave 4] {

@@ -5,7 +5,9 @@
 *
 * Build the simulation file first (from the project root):
 *   iverilog -g2012 -s pa_cal_cosim -o build/pa_cal.vvp rtl/pa_cal_cosim.sv rtl/pa_cal.sv
-* $ROOT stands for the project root; the sign-off tool substitutes it.
+* The deck opens it as pa_cal.vvp in ngspice's working directory:
+* bench::cold_start (scripts/bench.tcl) copies it into the run folder, and
+* bench::ngspice runs ngspice there.
 *
 * Ports: the architecture's pa_cal (clk por_n cmp -> code[4:0] done cal_err)
 * plus the 1.2 V logic rail vddl and its ground vss. Takes the parameter
@@ -25,8 +27,12 @@ abr_in [%vd(por_n vss) %vd(cmp vss) %vd(clk vss)] [dpor dcmp dclk] pa_cal_in
 * The logic. d_cosim maps its node lists on the wrapper's two vectors from
 * the most significant bit: ins = {por_n, cmp, clk},
 * outs = {cal_err, done, code[4:0]}. delay: 50 ps, a gate's clock-to-output.
+* sim_args is a bare lowercase file name because ngspice lowercases a model
+* card's strings: an absolute path under a folder with capitals does not
+* open, and the run goes on without its logic (vvp opens the name relative
+* to the working directory).
 acal [dpor dcmp dclk] [derr ddone dq4 dq3 dq2 dq1 dq0] pa_cal_rtl
-.model pa_cal_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/pa_cal.vvp"]
+.model pa_cal_rtl d_cosim simulation="ivlng" sim_args=["pa_cal.vvp"]
 + delay=50p
 
 * Digital to a 0..1 level (ground-referred internal nodes), 50 ps edges.

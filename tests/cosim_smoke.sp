@@ -2,8 +2,9 @@ pa_cal cosim smoke test: the SAR inside ngspice against a behavioural comparator
 * Runs pa_cal through d_cosim (spice/pa_cal_cosim.spice) for 1 us: 50 MHz
 * clock, VDDL = 1.2 V, POR_N rising at 100 ns, a comparator that is high when
 * the code exceeds 11.3. Expect the search to end on 11 with DONE high.
-* Needs build/pa_cal.vvp (see spice/pa_cal_cosim.spice); $ROOT is the
-* project root. Prints smoke_code, smoke_done and smoke_cycles (rising clock
+* Run it in a folder holding a copy of build/pa_cal.vvp, which the logic
+* opens by its bare name (spice/pa_cal_cosim.spice); $ROOT is the project
+* root. Prints smoke_code, smoke_done and smoke_cycles (rising clock
 * edges from the rise of POR_N to the rise of DONE; the design gives 26).
 
 .param vlogic=1.2

@@ -12,8 +12,14 @@ set root [pwd]
 source [file join $root scripts bench.tcl]
 set deck [lindex $argv 0]
 bench::init [file rootname [file tail $deck]]
-set out [bench::ngspice run "eband_pa [file tail $deck]\n.include \"$bench::header\"\n.include \"$bench::netlist\"\n[bench::cold_start $deck]" 1]
-bench::logic_ran $out
+# end on one plain line when the run or its logic failed
+if {[catch {
+    set out [bench::ngspice run "eband_pa [file tail $deck]\n.include \"$bench::header\"\n.include \"$bench::netlist\"\n[bench::cold_start $deck]" 1]
+    bench::logic_ran $out
+} msg]} {
+    puts stderr $msg
+    exit 1
+}
 set n 0
 foreach line [split $out \n] {
     if {[regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {

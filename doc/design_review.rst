@@ -52,7 +52,7 @@ First review (R1-R10)
      - The gain budget closed at 5.5 dB before extraction
      - high
      - ``r5_mag`` (bench ``mag``, tt and slow_hot), ``gain_73ghz``
-     - closed on the extracted core: MSG 22.6 dB at slow_hot (K = 0.51); gain_73ghz 9.42 dB at slow_hot
+     - closed on the extracted core: the stabilised core's MAG 16.1 dB at slow_hot (K = 2.35), 21.7 dB at tt (K = 1.25); gain_73ghz 9.42 dB at slow_hot (see T8)
    * - R6
      - Nothing tied the search to VCC
      - high
@@ -220,3 +220,35 @@ Second round (S1-S15)
      - each rail regulated after its switch (``cb_bias``); ``cal_time``,
        ``iq_on_peak``, ``cb_iq_settle``
      - closed: 28.2 cycles (tt); the cell within 2 % 49.2 ns after EN on the block (slow_cold)
+
+Third round (T1-T13)
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 36 30
+
+   * - #
+     - Finding
+     - Severity
+     - Test or run
+     - Status
+   * - T8
+     - ``r5_mag`` cannot fail where K < 1
+     - medium
+     - ``r5_mag`` (bench ``mag``): the core with match_in (its stabiliser
+       on the base manifold) and the collector's feed; ``mag73_db`` is
+       printed only where K > 1 and abs(delta) < 1, so a row at K <= 1 has no
+       figure and fails
+     - closed in scratch runs ``build/scratch/cosim/mag_stab_CORNER``: K
+       1.25 tt, 2.35 slow_hot, 1.49 fast_cold, 1.45 slow_cold, 1.62
+       fast_hot; MAG 21.7, 16.1, 22.6, 20.0, 20.7 dB. The bare core has
+       K < 1 at all five corners (printed as ``k73_core``)
+   * - T11
+     - The logic is lost in a path with capitals
+     - medium
+     - ``tests/cold_caps.test`` (in ``make test``): a clone of the
+       committed tree under ``CapsTest/`` cold-starts with its logic
+       (bench ``cal``, tt); the former absolute path, a logic that never
+       drives the code and a missing ``pa_cal.vvp`` each fail the bench
+     - closed: 5 cases pass, about 45 s of CPU

@@ -13,7 +13,10 @@
 * as match_in. RVD-CVD across CV damps the choke's resonance with CV and
 * the loop through LFEED below 10 GHz, where the cascode has most gain.
 * LFEED is the on-chip feed from the vccpa pad, 250 um at 0.4 pH/um.
-.subckt match_out in out vcc vss
+* The collector's DC feed (LCH, CV, RVD-CVD, LFEED) is a subcircuit of its
+* own so that bench mag can take it with the core: its losses, with those
+* of match_in, hold the core's K above 1 at 73 GHz.
+.subckt match_out_feed in vcc vss
 * choke, 16 pH, to the supply decoupling node
 xlch in nv coil l=15.6p
 * supply decoupling: 4.6 pF beside 98 ohm (rsil 1u/13u) + 3.0 pF
@@ -21,6 +24,10 @@ xcv nv vss cap_cmim w=55.6e-6 l=55.6e-6 m=1
 xrvd nv nvd vss rsil w=1e-6 l=13e-6 b=0 m=1
 xcvd nvd vss cap_cmim w=44.9e-6 l=44.9e-6 m=1
 xlfeed vcc nv coil l=100p
+.ends match_out_feed
+
+.subckt match_out in out vcc vss
+xfeed in vcc vss match_out_feed
 * series 59 pH, shunt 91 fF, series 85 pH
 xl2 in n2 coil l=59p
 xc2 n2 vss cap_cmim w=7.8e-6 l=7.8e-6 m=1

@@ -113,7 +113,7 @@ The project's own rows (design review, `doc/design_review.rst`), CI-665fe72:
 | mirror_headroom (slow_hot, code 31) | >= 0.25 V | 0.408 V |
 | r3_tracking_sigma, reported | - | tt 0.75 %, slow_cold 0.64 %, slow_hot 0.45 %, fast_cold 1.12 %, fast_hot 0.99 % |
 | r4_mu_sweep (fast_cold) | > 1 | 1.027 |
-| r5_mag | >= 12 dB | 22.6 dB (MSG, K = 0.51) at slow_hot |
+| r5_mag | >= 12 dB | 16.1 dB at slow_hot (K = 2.35), 21.7 dB at tt (K = 1.25): the MAG of the core with match_in and its feed (scratch runs of 2026-12-23; the bare core has K < 1) |
 | r6 (VDDL after VCC; POR_N pulse), tt | 6 %, code 2..29; 40 cycles | 1.04 %, code 16; 28.2 cycles |
 | r10_cmp_offset, 10 seeds at tt | sigma <= 0.5 mV | 0.405 mV |
 | cmp_iref_headroom (VCC less the pin) | >= 0.4 V | 0.640 V (slow_cold); the pin sits at 1.02-1.26 V |
@@ -262,7 +262,10 @@ Verilog 13, Tcl 8.6 with tcllib, the IHP SG13G2 kit under `$PDK_ROOT`, and
     make test    # tcltest suites, the Icarus test of pa_cal, both sign-off runs, the datasheet, then signoff/pending
 
 `.ci/run` installs what is missing from Debian's packages, makes
-`$HOME/.xschem`, and runs `make test`. Other targets:
+`$HOME/.xschem`, and runs `make test`. Among the tcltest suites, `tests/cold_caps.test`
+clones the committed tree under a folder with capitals, builds it and
+cold-starts it (bench `cal` at tt, then three ways the logic can be lost):
+about 45 s of CPU. Other targets:
 
 | Target | What it does |
 |---|---|

@@ -454,6 +454,28 @@ unless a scratch run is named; figures from scratch runs are marked so.
     (2) 0.2 pF: PAE 8.25 %, OP1dB 6.40 dBm at slow_hot, gain +0.35 dB,
     mu 1.0001 at 1 GHz, flatness 1.00 dB. Kept: 6 pF. Open.
 
+55. **A clone under a folder with capitals cold-started without its logic**
+    (scratch clone in `/tmp/cosim_t/CapsTest/eband_pa`, bench `cal`, tt):
+    vvp printed `.../capstest/eband_pa/build/pa_cal.vvp: Unable to open
+    input file`, d_cosim found 0 of 3 inputs and 0 of 7 outputs, the code
+    stayed 00000, `benches/cold.tcl` exited 0 and every row read "not
+    measured". Cause: ngspice lowercases a model card's strings, d_cosim's
+    `sim_args` among them. Fix: the card names the bare `pa_cal.vvp`;
+    `bench::cold_start` copies `build/pa_cal.vvp` into the run folder and
+    `bench::ngspice` runs ngspice there. A bench now fails on vvp's, the
+    shim's or d_cosim's load messages, and on `logic_reset` = 0 (the reset
+    code 10000 never seen); `tests/cold_caps.test` cold-starts such a clone.
+56. **Row `r5_mag` could not fail where K < 1.** Cause: bench `mag` read
+    the MSG |S21/S12| wherever K < 1, and the bare core has K < 1 at 73 GHz
+    at all five corners (fast_cold -0.89, tt -0.53, slow_hot 0.51). The
+    stabiliser RST-LST-CST does not change that at 73 GHz (-0.887 at
+    fast_cold), nor match_in alone (-0.92), nor the stabiliser with the
+    collector's feed (0.31): the losses of match_in's coils and of the
+    feed's choke together are what lift K (1.49). Fix: the bench judges the
+    core with match_in and the feed (`match_out_feed`), prints K and
+    |delta|, and prints `mag73_db` only where K > 1 and |delta| < 1.
+    Scratch runs of 2026-12-23 with each network in turn.
+
 ## Open (listed in signoff/pending)
 
 - The 2 x 2 block of the core is a floor plan for its straps' lengths; its

@@ -189,7 +189,7 @@ set rc [catch {exec ngspice -b cal_wave.sp > cal_wave.log 2>@1} err]
 cd $here
 if {$rc} { error "datasheet: the calibration waveform's run failed: see [file join $work cal_wave.log]" }
 # refuse a waveform without its logic (see bench::logic_ran)
-if {![regexp -line {^\s*logic_reset\s*=\s*1} [slurp [file join $work cal_wave.log]]]} {
+if {![regexp -line {^\s*logic_reset\s*=\s*1(\.0*)?(e\+0+)?\s*$} [slurp [file join $work cal_wave.log]]]} {
     error "datasheet: the calibration waveform ran without its logic: see [file join $work cal_wave.log]"
 }
 set rows {}

@@ -10,6 +10,8 @@
 #   make compress the compression sweeps at the five corners (outside CI)
 #   make flow     the OpenROAD flow of pa_cal and its figures
 #   make datasheet  doc/datasheet.md and its plots from the last sign-off run
+#   make networks the core's S-parameters and the matching networks' search (outside CI)
+#   make overdrive  +11 dBm for 15 ns and the recovery, at fast_hot and fast_cold (outside CI)
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -20,7 +22,7 @@ CONFIG := signoff/eband_pa.toml
 JOBS ?= $(shell nproc)
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist vvp typ test flow tcltest logic logic-figures signoff corners core crossings cal model compress datasheet clean
+.PHONY: all netlist vvp typ test flow tcltest logic logic-figures signoff corners core crossings cal model compress datasheet networks overdrive clean
 all: typ
 
 # Netlist the leaves from cells/*.sch
@@ -106,6 +108,32 @@ compress: $(COMPRESS_CORNERS:%=compress-%)
 	tclsh benches/compress.tcl doc doc $(COMPRESS_CORNERS:%=build/signoff/compress-%)
 compress-%: netlist vvp core-draw
 	-signoff sim $(CONFIG) compress --corner $* --samples 0 -j 1 --out build/signoff/compress-$*
+
+# Take the core's S-parameters at the five corners (fast_cold also with
+# L_emit and L_cbb swept) and at the crossing of fast transistors with
+# slow passives, then print the present networks' figures and the search's
+# sizes (scripts/match_search.py; outside CI, about 10 min of CPU). The
+# spice files are edited by hand from its result.
+NET_CORNERS := tt slow_cold slow_hot fast_hot
+NET_RUNS := $(NET_CORNERS:%=build/signoff/networks-%/spec/core_s/%) \
+  build/signoff/networks-fast_cold/spec/core_s_sweep/fast_cold \
+  build/signoff/networks-ff_wcs_cold/spec/core_s/ff_wcs_cold
+NET_SEED ?= 4
+NET_STARTS ?= 4
+networks: netlist vvp core-draw
+	@set -e; for c in $(NET_CORNERS); do \
+	  signoff sim $(CONFIG) core_s --corner $$c --samples 0 -j 1 --out build/signoff/networks-$$c; done
+	signoff sim $(CONFIG) core_s_sweep --corner fast_cold --samples 0 -j 1 --out build/signoff/networks-fast_cold
+	signoff sim signoff/crossings.toml core_s --corner ff_wcs_cold --samples 0 -j 1 --out build/signoff/networks-ff_wcs_cold
+	python3 scripts/match_search.py search $(NET_SEED) $(NET_STARTS) $(NET_RUNS) | tee build/signoff/networks.log
+
+# Run the overdrive bench at fast_hot and fast_cold (outside CI), then
+# write its record doc/overdrive.md
+OD_CORNERS := fast_hot fast_cold
+overdrive: $(OD_CORNERS:%=overdrive-%)
+	tclsh scripts/overdrive_doc.tcl doc/overdrive.md $(OD_CORNERS:%=build/signoff/overdrive-%/spec/overdrive/%)
+overdrive-%: netlist vvp core-draw
+	-signoff sim $(CONFIG) overdrive --corner $* --samples 0 -j 1 --out build/signoff/overdrive-$*
 
 # Assemble doc/datasheet.md from the last sign-off run (make signoff or
 # make test) and the recorded sweeps; RUN_NAME names that run

@@ -15,8 +15,10 @@
 #     minimum of mu from 2 to 200 GHz; at 1 GHz mu reads 1/|S22|), from
 #     scripts/sparam.tcl, and iq_op_ma, sp_code for the record.
 # With the argument `sweep` (bench sp_sweep), step 2 runs nine times with
-# L_cbb and L_emit at 0.5, 1 and 1.5 times their estimates and prints
-# mu_min_sweep, the least mu (design review R4).
+# L_cbb and L_emit at 0.5, 1 and 2 times their drawn estimates (the top's
+# defaults in spice/eband_pa.spice) and prints mu_min_sweep and
+# mu_local_sweep, the least mu and least local minimum over the nine
+# (design review R4, T1).
 # Any simulation error, failed measure or missing figure exits non-zero.
 set root [pwd]
 source [file join $root scripts sparam.tcl]
@@ -50,20 +52,29 @@ wrdata $data S_1_1 S_2_1 S_1_2 S_2_2
 }
 
 if {$argv eq "sweep"} {
-    # Design review R4: L_cbb and L_emit each at 0.5, 1 and 1.5 times their
-    # estimates (8 pH; 0.25 pH a segment, the drawn return rounded up); the
-    # least mu over the nine.
+    # Design review R4 and T1: L_cbb and L_emit each at 0.5, 1 and 2 times
+    # their drawn estimates, read from the top's subcircuit line
+    set f [open [file join $root spice eband_pa.spice]]; set top [read $f]; close $f
+    foreach name {l_cbb l_emit} {
+        if {![regexp -line "^\\.subckt eband_pa .* $name=(\\S+)p" $top -> est($name)] || ![string is double -strict $est($name)]} {
+            error "sp: no default $name in pH on eband_pa's subcircuit line"
+        }
+    }
     set least Inf
-    foreach k1 {0.5 1 1.5} {
-        foreach k2 {0.5 1 1.5} {
-            set p [format "l_cbb=%gp l_emit=%gp" [expr {8*$k1}] [expr {0.25*$k2}]]
+    set least_local Inf
+    foreach k1 {0.5 1 2} {
+        foreach k2 {0.5 1 2} {
+            set p [format "l_cbb=%gp l_emit=%gp" [expr {$est(l_cbb)*$k1}] [expr {$est(l_emit)*$k2}]]
             lassign [sparameters sweep_${k1}_$k2 $p] iqop s
             set mu [sparam::mu_min $s 1e9 200e9 400]
-            puts [format "* %s: mu_min %.4f, mu_local_min %.4f, gain73 %.3f dB" $p $mu [sparam::mu_local_min $s 2e9 200e9 400] [sparam::gain_db $s 73e9]]
+            set mul [sparam::mu_local_min $s 2e9 200e9 400]
+            puts [format "* %s: mu_min %.4f, mu_local_min %.4f, gain73 %.3f dB" $p $mu $mul [sparam::gain_db $s 73e9]]
             set least [expr {min($least, $mu)}]
+            set least_local [expr {min($least_local, $mul)}]
         }
     }
     puts [format "mu_min_sweep = %.4f" $least]
+    puts [format "mu_local_sweep = %.4f" $least_local]
     exit 0
 }
 

@@ -9,16 +9,16 @@
 * manifold's H-tree taken in (Design of Millimeter-wave Power Amplifiers
 * using InP Heterojunction Bipolar Transistors, section 4.1.4: RL =
 * (Vcc - Vknee)/Ipk; the search traded a lower load line for gain, and
-* OP1dB keeps its margin at 40 ohm). Sizes from the same five-corner search
-* as match_in. RVD-CVD across CV damps the choke's resonance with CV and
+* OP1dB keeps its margin at 40 ohm). Sizes from the same search as
+* match_in, which held the collectors' load conductance within 5 %. RVD-CVD across CV damps the choke's resonance with CV and
 * the loop through LFEED below 10 GHz, where the cascode has most gain.
 * LFEED is the on-chip feed from the vccpa pad, 250 um at 0.4 pH/um.
 * The collector's DC feed (LCH, CV, RVD-CVD, LFEED) is a subcircuit of its
 * own so that bench mag can take it with the core: its losses, with those
 * of match_in, hold the core's K above 1 at 73 GHz.
 .subckt match_out_feed in vcc vss
-* choke, 16 pH, to the supply decoupling node
-xlch in nv coil l=15.6p
+* choke, 12.5 pH, to the supply decoupling node
+xlch in nv coil l=12.5p
 * supply decoupling: 4.6 pF beside 98 ohm (rsil 1u/13u) + 3.0 pF
 xcv nv vss cap_cmim w=55.6e-6 l=55.6e-6 m=1
 xrvd nv nvd vss rsil w=1e-6 l=13e-6 b=0 m=1
@@ -28,10 +28,10 @@ xlfeed vcc nv coil l=100p
 
 .subckt match_out in out vcc vss
 xfeed in vcc vss match_out_feed
-* series 59 pH, shunt 91 fF, series 85 pH
-xl2 in n2 coil l=59p
-xc2 n2 vss cap_cmim w=7.8e-6 l=7.8e-6 m=1
-xl3 n2 n3 coil l=85p
+* series 60 pH, shunt 89 fF, series 92 pH
+xl2 in n2 coil l=60p
+xc2 n2 vss cap_cmim w=7.7e-6 l=7.7e-6 m=1
+xl3 n2 n3 coil l=92p
 * DC block, 6 pF
 xcdc n3 out cap_cmim w=63.2e-6 l=63.2e-6 m=1
 .ends match_out

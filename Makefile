@@ -115,7 +115,7 @@ compress-%: netlist vvp core-draw
 # sizes (scripts/match_search.py; outside CI, about 10 min of CPU). The
 # spice files are edited by hand from its result.
 NET_CORNERS := tt slow_cold slow_hot fast_hot
-NET_RUNS := $(NET_CORNERS:%=build/signoff/networks-%/spec/core_s/%) \
+NET_RUNS := $(foreach c,$(NET_CORNERS),build/signoff/networks-$c/spec/core_s/$c) \
   build/signoff/networks-fast_cold/spec/core_s_sweep/fast_cold \
   build/signoff/networks-ff_wcs_cold/spec/core_s/ff_wcs_cold
 NET_SEED ?= 4

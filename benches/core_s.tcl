@@ -41,7 +41,21 @@ foreach p $sets {
     set deck "eband_pa core_s: the core alone $p\n[bench::held_circuit $code $p 1 ".include $topfile"]
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
-* the kit's passives at this corner
+.control
+set num_threads=1
+sp lin 796 1e9 200e9
+set wr_singlescale
+set wr_vecnames
+wrdata $data S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end"
+    bench::ngspice core$i $deck
+    set f [open [file join $bench::dir core$i.set] w]; puts $f $p; close $f
+}
+
+# The passives alone, in a deck of their own
+set out [bench::ngspice passives "eband_pa core_s: the kit's passives at the corner
+.include \"$bench::header\"
 xct1 tc1 0 cap_cmim w=10e-6 l=10e-6 m=1
 xct2 tc2 0 cap_cmim w=40e-6 l=40e-6 m=1
 ict1 0 tc1 dc 0 ac 1
@@ -58,17 +72,10 @@ op
 print v(tr1) v(tr2)
 ac lin 1 1e9 1e9
 print v(tc1) v(tc2)
-sp lin 796 1e9 200e9
-set wr_singlescale
-set wr_vecnames
-wrdata $data S_1_1 S_2_1 S_1_2 S_2_2
 .endc
-.end"
-    set out [bench::ngspice core$i $deck]
-    set f [open [file join $bench::dir core$i.set] w]; puts $f $p; close $f
-    set f [open [file join $bench::dir passives.txt] w]
-    foreach line [split $out \n] { if {[regexp {^v\(t[cr][12]\) = } $line]} { puts $f $line } }
-    close $f
-}
+.end"]
+set f [open [file join $bench::dir passives.txt] w]
+foreach line [split $out \n] { if {[regexp {^v\(t[cr][12]\) = } $line]} { puts $f $line } }
+close $f
 puts "passives_done = 1"
 puts "core_sets = $i"

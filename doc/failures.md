@@ -24,7 +24,10 @@ unless a scratch run is named; figures from scratch runs are marked so.
    the estimate's basis, not in a number: each finger's emitter is to sit on
    the Metal1 ground plane through its own contact stack (about 10 pH a
    finger, 1 pH a segment; `pa_core`). This is the layout's first care, and
-   the R4 sweep (L_emit +-50 %) shows mu at 0.96 with 1.5 pH (CI-3b724e7): still open.
+   the R4 sweep (L_emit +-50 %) showed mu at 0.96 with 1.5 pH (CI-3b724e7).
+   Closed by the drawn plane: 1.62 pH a finger, 0.241 pH a segment from the
+   drawn straps and vias (`layout/pa_core.tcl`), and the R4 sweep at twice
+   that (note 59).
 4. **A gain flatness of 4.9 dB at slow_hot** with networks sized at tt alone
    (bench `sp`, slow_hot: gain 6.5 dB, flatness 4.88 dB). Cause: a single
    L-section from 50 ohm to the 3 ohm manifold has a loaded Q near 4, and
@@ -475,6 +478,36 @@ unless a scratch run is named; figures from scratch runs are marked so.
     core with match_in and the feed (`match_out_feed`), prints K and
     |delta|, and prints `mag73_db` only where K > 1 and |delta| < 1.
     Scratch runs of 2026-12-23 with each network in turn.
+
+57. **Bench `seg_dc` stopped at slow_hot once the ground plane was drawn.**
+    Cause: `rep_ratio` was a `par('i(vir)/i(vic)')` measure, which ngspice
+    turns into a B-source evaluated at every point; at the cold operating
+    point both currents are near zero and gmin stepping overflowed it ("out
+    of range for ^"), which the sign-off counts as an error although the
+    transient still measured 0.200. Fix: the ratio of the two measures
+    (`param='icrep_ma/icout_ma'`); 0.200 at the three corners.
+58. **The drawn ground plane cost 1.07 dB of gain at 73 GHz** (bench `sp`,
+    scratch runs of 2026-12-23: 12.05 dB at fast_cold, 8.36 dB at slow_hot,
+    against 13.12 and 9.42 dB). Cause: the plane adds 4.4 fF a segment to
+    cout (and 7.8 fF to brf, 9.2 fF to vcb), and the networks were matched
+    to the extraction without it; cout's share is the larger (a scratch
+    extraction without the brf capacitance still read 11.99 dB at
+    fast_cold). Fix: openings under the collector stacks (cout +5.5 to
+    +4.4 fF), and the networks searched again on the new core (note 59).
+59. **mu fell below 1 at twice the drawn emitter return** (fast_cold:
+    0.937 at L_emit 0.5 pH, 0.58 at 1 pH, 0.105 at 2 pH, each dip at
+    77-82 GHz, just above the band; bench `sp` at held code 16, scratch
+    runs of 2026-12-23). Cause: L_emit is common to the input and output
+    loops of each segment and feeds the output back to the input; |S12|
+    rose by 5 dB for each doubling. The CB base's own ground is not the
+    cause: 2-10 ohm in series with each CB base made it worse (0.93-0.91).
+    Attempts at 0.5 pH: a shunt 100 ohm at the manifold met it (1.098) at
+    1.1 dB of gain; 300 ohm at cout gave 0.981 for 0.28 dB, but an output
+    shunt spends output power. Fix: a broadband damper at the manifold,
+    rsil 1u/36u (190-340 ohm over the corners) behind 0.61 pF, with the
+    networks searched again on the drawn core at the five corners and the
+    crossing ff_wcs_cold, the R4 sweep's corners in the search
+    (`scripts/match_search.py`, `make networks`). Figures in the README.
 
 ## Open (listed in signoff/pending)
 

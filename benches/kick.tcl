@@ -22,7 +22,7 @@
 #     those two differences and is a floor that the decay reads against
 #     (failure notes);
 #  4. the largest tone of the three differences from 10 to 200 GHz, 3 GHz
-#     clear of the carrier's harmonics and their aliases on the 1 ps grid,
+#     clear of the carrier's harmonics and their aliases on the grid read,
 #     at 1.2-3 ns (just after the kick), 3-6 ns and 12-15 ns, each window's
 #     quadratic trend removed (scripts/tone.tcl); the decay is from the
 #     larger of the first two to the last, since a well-damped kick has
@@ -32,7 +32,13 @@
 # ports, where mu and its sweep judge it. An unkicked base run, subtracted
 # in place of the other segments, cost as much CPU again (failure notes).
 # Large-signal setting under drive: gear, 0.2 ps step, reltol 1e-4 (tool
-# notes); with no drive 1 ps and the default tolerance. KLU: the driven run
+# notes); with no drive 1 ps and the default tolerance.
+# Grid: the solver's points are written as they are and resampled here.
+# Under drive they carry the carrier's harmonics past 2.5 THz, which a
+# 1 ps grid folds into the band (the 39th to 153 GHz, read as a tone that
+# grew: failure notes); on a 0.1 ps grid every harmonic up to 30 THz
+# folds to within 2 GHz of 73 or 146 GHz, which are left out. With no
+# drive there is no carrier, and 1 ps serves. KLU: the driven run
 # costs 2.6 times less CPU than with Sparse 1.3, the waveform the same to 1 nV;
 # where KLU finds no operating point, drive::simulate starts it from
 # Sparse's (scripts/drive.tcl).
@@ -59,9 +65,11 @@ proc run {name vs} {
     if {$vs > 0} {
         set opt ".option method=gear reltol=1e-4 @SOLVER@"
         set tmax 0.2p
+        set grid 0.1e-12
     } else {
         set opt ".option method=gear @SOLVER@"
         set tmax 1p
+        set grid 1e-12
     }
     set lets {}
     set writes {}
@@ -85,14 +93,13 @@ set num_threads=1
 save [join [lmap n $nodes { string cat v( $n ) }]]
 tran 1p 15n 0 $tmax
 rusage all
-linearize
 ${lets}set wr_singlescale
 set wr_vecnames
 $writes.endc
 .end"
     set r [drive::simulate $name $deck klu]
     puts [format "* %s: %s, operating point by %s, %.0f s" $name [dict get $r solver] [dict get $r op_route] [dict get $r cpu_s]]
-    return [lmap f $files { tone::read $f }]
+    return [lmap f $files { tone::resample [tone::read $f] $grid }]
 }
 
 # The largest tone {f A} of the differences in t1..t2

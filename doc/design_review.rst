@@ -183,7 +183,7 @@ Second round (S1-S15)
      - An odd mode under drive
      - high
      - ``kick_decay`` (bench ``kick``, tt and fast_cold, idle and +4 dBm)
-     - open: met idle at both corners (126-131 dB) and at tt under +4 dBm (44.1 dB); at fast_cold under +4 dBm the segment differences keep a growing 153 GHz tone (11.39 dB, CI-665fe72). Four attempts recorded in the failure notes and ``signoff/pending``; the fourth, the odd-mode straps made symmetric, met the row at both corners in scratch runs but broke operating points (failure note 53). At fast_hot and Psat the seeded kick decays by 40.0 dB (``make compress``)
+     - closed with T6: the growing 153 GHz tone at fast_cold (11.39 dB, CI-665fe72) was the carrier's 39th harmonic folded on the 1 ps grid. Read on 0.1 ps: 55.89 dB at tt and 25.73 dB at fast_cold under +4 dBm, 126-131 dB idle (scratch runs of 2026-12-23 02:32-02:41). At fast_hot and Psat the seeded kick decays by 40.0 dB (``make compress``, still read on 1 ps)
    * - S10
      - The load line, and the gain it costs
      - high
@@ -220,3 +220,23 @@ Second round (S1-S15)
      - each rail regulated after its switch (``cb_bias``); ``cal_time``,
        ``iq_on_peak``, ``cb_iq_settle``
      - closed: 28.2 cycles (tt); the cell within 2 % 49.2 ns after EN on the block (slow_cold)
+
+Third round: the drawn core (T6, T7)
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 36 30
+
+   * - #
+     - Finding
+     - Severity
+     - Test or run
+     - Status
+   * - T6
+     - The kick row's miss is an alias of the carrier
+     - high
+     - ``kick_decay`` (bench ``kick``, tt and fast_cold); ``tests/tone.test``
+       cases tone-4.1 to tone-4.6 (the 39th harmonic on a 1 ps grid, a real
+       tone beside it, a real tone at its alias read on 0.1 ps)
+     - closed: the driven kick is read on the solver's points resampled to 0.1 ps, where every harmonic up to 30 THz folds to within 2 GHz of 73 or 146 GHz; 55.89 dB at tt, 25.73 dB at fast_cold, 126-131 dB idle (scratch runs of 2026-12-23 02:32-02:41)

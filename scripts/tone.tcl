@@ -4,9 +4,10 @@
 # for the kick bench: a Hann-windowed discrete Fourier transform on a
 # uniform time grid. `source` it; everything lives in namespace tone.
 #
-# Data: a list of {t v} pairs at a uniform step, as ngspice writes after
-# `linearize` with `set wr_singlescale`: wrdata FILE v(node) gives a header
-# line and two columns.
+# Data: a list of {t v} pairs at a uniform step. With `set
+# wr_singlescale`, wrdata FILE v(node) gives a header line and two
+# columns: the solver's own points, which tone::resample puts on a grid,
+# or ngspice's `linearize` on its transient's step.
 
 namespace eval tone {}
 
@@ -46,23 +47,43 @@ proc tone::window {data t1 t2} {
     return [list $v $dt]
 }
 
-# Amplitude of the tone at f in the samples v (step dt): a Hann window,
-# scaled so that a sine of amplitude A on a bin reads A.
-proc tone::amplitude {v dt f} {
+# The Hann-windowed samples of v and the window's sum: {y sw}.
+proc tone::hann {v} {
     set n [llength $v]
-    set w [expr {2*acos(-1)*$f*$dt}]
-    set re 0.0
-    set im 0.0
+    set k [expr {2*acos(-1)/($n - 1)}]
+    set y {}
     set sw 0.0
     set i 0
     foreach x $v {
-        set h [expr {0.5 - 0.5*cos(2*acos(-1)*$i/($n - 1))}]
-        set re [expr {$re + $h*$x*cos($w*$i)}]
-        set im [expr {$im - $h*$x*sin($w*$i)}]
+        set h [expr {0.5 - 0.5*cos($k*$i)}]
+        lappend y [expr {$h*$x}]
         set sw [expr {$sw + $h}]
         incr i
     }
-    expr {2*hypot($re, $im)/$sw}
+    return [list $y $sw]
+}
+
+# Magnitude of the transform of the samples y at w radians a sample.
+# Goertzel's recurrence costs one expr a sample, a third of a rotating
+# phasor's; its round-off over 30000 samples at 10 GHz on a 0.1 ps grid
+# is 1e-8 of the samples' own size (tone-4.2).
+proc tone::dft {y w} {
+    set k [expr {2*cos($w)}]
+    set s1 0.0
+    set s2 0.0
+    foreach x $y {
+        set s0 [expr {$x + $k*$s1 - $s2}]
+        set s2 $s1
+        set s1 $s0
+    }
+    expr {hypot($s1 - $s2*cos($w), $s2*sin($w))}
+}
+
+# Amplitude of the tone at f in the samples v (step dt): a Hann window,
+# scaled so that a sine of amplitude A on a bin reads A.
+proc tone::amplitude {v dt f} {
+    lassign [hann $v] y sw
+    expr {2*[dft $y [expr {2*acos(-1)*$f*$dt}]]/$sw}
 }
 
 # The samples less their least-squares quadratic: a bias that still
@@ -96,13 +117,17 @@ proc tone::detrend {v} {
 }
 
 # Whether f lies within guard of a harmonic n*fc (1 <= n <= nmax) or of
-# its alias on the sampling grid 1/dt: a sampled carrier's high harmonics
-# fold back into the band (the 11th and 12th of 73 GHz land at 197 and
-# 124 GHz on a 1 ps grid). nmax: the harmonics that a transient of 0.2 ps
-# steps resolves, up to 2.5 THz.
+# its alias on the sampling grid 1/dt: a sampled carrier's harmonics fold
+# to |n*fc - k/dt| (the 39th of 73 GHz lands at 153 GHz on a 1 ps grid).
+# nmax: every harmonic below three times the grid's rate. The guard alone
+# cannot make a coarse grid safe: on 1 ps, the harmonics up to the 68th
+# (what 0.1 ps solver steps could carry) leave out 82 % of 10-200 GHz,
+# 36 GHz among them. On a 0.1 ps grid, 137 x 73 GHz is 10.001 THz, so
+# every alias up to 30 THz falls within 3 GHz of the carrier or its
+# second harmonic, which are left out anyway.
 proc tone::near_harmonic {f fc guard dt {nmax ""}} {
     set fs [expr {1.0/$dt}]
-    if {$nmax eq ""} { set nmax [expr {int(2.5e12/$fc)}] }
+    if {$nmax eq ""} { set nmax [expr {int(3.0*$fs/$fc)}] }
     for {set n 1} {$n <= $nmax} {incr n} {
         set h [expr {$n*$fc}]
         set a [expr {abs($h - round($h/$fs)*$fs)}]
@@ -125,14 +150,43 @@ proc tone::largest {data t1 t2 fc f1 f2 guard {base ""}} {
         }
         set v [lmap x $v y $vb {expr {$x - $y}}]
     }
-    set v [detrend $v]
+    lassign [hann [detrend $v]] y sw
     set df [expr {1.0/([llength $v]*$dt)}]
     set best {0 0.0}
     for {set k [expr {int(ceil($f1/$df))}]} {$k*$df <= $f2} {incr k} {
         set f [expr {$k*$df}]
         if {[near_harmonic $f $fc $guard $dt]} continue
-        set a [amplitude $v $dt $f]
+        set a [expr {2*[dft $y [expr {2*acos(-1)*$f*$dt}]]/$sw}]
         if {$a > [lindex $best 1]} { set best [list $f $a] }
     }
     return $best
+}
+
+# tone::resample DATA DT
+# The {t v} pairs DATA (a solver's own time points, rising) interpolated
+# linearly onto the grid k*DT that lies inside them, as ngspice's
+# `linearize` does on its transient's step.
+proc tone::resample {data dt} {
+    if {[llength $data] < 2} { error "tone::resample: [llength $data] points" }
+    set tend [lindex $data end 0]
+    set k [expr {int(ceil([lindex $data 0 0]/$dt - 1e-6))}]
+    set out {}
+    lassign [lindex $data 0] ta va
+    foreach p [lrange $data 1 end] {
+        lassign $p tb vb
+        if {$tb < $ta} { error "tone::resample: time falls at $tb s" }
+        while {$k*$dt <= $tb + 1e-6*$dt && $k*$dt <= $tend} {
+            set t [expr {$k*$dt}]
+            if {$tb > $ta} {
+                set v [expr {$va + ($vb - $va)*($t - $ta)/($tb - $ta)}]
+            } else {
+                set v $vb
+            }
+            lappend out [list $t $v]
+            incr k
+        }
+        set ta $tb
+        set va $vb
+    }
+    return $out
 }

@@ -99,10 +99,13 @@ networks give 5.21 dB at slow_hot (`signoff sim ... sp --corner slow_hot
 --schematic`, run of 2026-12-22 05:43), against 9.42 dB extracted.
 
 The kick row reads the kicked finger's segment against the other three
-in one run (failure note 53); against segments 3 and 4 the drive leaves
-30-50 uV near the carrier, which the odd-mode straps' one-sided resistor
-lets in, and at fast_cold a 153 GHz tone there rises from 19 to 32 uV
-(bench `kick` in CI-665fe72).
+in one run (failure note 53). Under drive it reads the solver's own points
+on a 0.1 ps grid: on the 1 ps grid of CI-665fe72 the carrier's 39th
+harmonic (2847 GHz) folded to 153 GHz and read as a tone that grew
+(11.39 dB at fast_cold). Read on 0.1 ps, the kick decays under +4 dBm by
+55.89 dB at tt and 25.73 dB at fast_cold (the pairs' 36.5 GHz mode, 120 to
+6.2 uV), and idle by 126.29 and 131.08 dB (bench `kick`, scratch runs of
+2026-12-23 02:32-02:41).
 
 The project's own rows (design review, `doc/design_review.rst`), CI-665fe72:
 

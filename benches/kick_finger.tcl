@@ -31,6 +31,10 @@
 # drive, read against an unkicked twin: the outer and centre fingers
 # differ by 35 mV at the carrier, and the drive alone leaves a floor of
 # microvolts across the band. The pair costs about 25 times the idle run.
+# At reltol 1e-4 the twins part after the kick by a floor of 1-10 uV tones
+# that change frequency from one nanosecond to the next, and the kick's
+# own tone at 1.2-3 ns is 26 uV: the driven figure reads that floor, not
+# a mode. A driven row needs the check setting (tool notes).
 # Prints kick_finger_db (dB, the lesser of the runs' decays; a growing tone
 # gives a negative figure) and, for the record, each run's tones and decay.
 set root [pwd]

@@ -240,3 +240,11 @@ Third round: the drawn core (T6, T7)
        cases tone-4.1 to tone-4.6 (the 39th harmonic on a 1 ps grid, a real
        tone beside it, a real tone at its alias read on 0.1 ps)
      - closed: the driven kick is read on the solver's points resampled to 0.1 ps, where every harmonic up to 30 THz folds to within 2 GHz of 73 or 146 GHz; 55.89 dB at tt, 25.73 dB at fast_cold, 126-131 dB idle (scratch runs of 2026-12-23 02:32-02:41)
+   * - T7
+     - The kick cannot see one finger against its neighbours
+     - medium
+     - bench ``kick_finger`` (tt and fast_cold, idle): every segment the
+       ladder of ``spice/pa_seg_ladder.spice``, finger 0 kicked and read
+       against finger 5; the manifolds' inductance at 0.5 and 2 times its
+       estimate
+     - open until its row is in ``signoff/eband_pa.toml``: idle 93.19 dB at tt and 96.96 dB at fast_cold, 86.75-105.28 dB over the inductance sweep (scratch runs of 2026-12-23 02:44-02:58). Under +4 dBm the driven reading is bound by the solver's floor at reltol 1e-4 (18.72 dB at tt, kicked run against its unkicked twin)

@@ -27,8 +27,9 @@
 * the fingers that share the node: each base 5.0 fF to vss, each midpoint
 * 0.97 fF to vss, 0.55 fF to vcb and 0.30 fF to cout; each power tap of
 * brf 3.83 fF, of cout 2.24 fF, of vcb 2.19 fF to vss; the lines that
-* carry DC only as one node each. Left out: couplings under 7 fF a net
-* pair, and floating fill.
+* carry DC only as one node each. Left out: the bases' couplings to each
+* other, to brep and to floating fill (under 7 fF each kind, the segment
+* over), and the midpoints' to vcbr (2.1 fF).
 * Emitters on vss, as in pa_cell: pa_core's lemit stands for the return.
 .subckt pa_seg_ladder brf brep vcb vcbr cout crep vss lsc=1
 * per unit length (um)

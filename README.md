@@ -107,6 +107,24 @@ harmonic (2847 GHz) folded to 153 GHz and read as a tone that grew
 6.2 uV), and idle by 126.29 and 131.08 dB (bench `kick`, scratch runs of
 2026-12-23 02:32-02:41).
 
+Bench `kick_finger` sees one finger against its neighbours, which the
+extracted cell cannot (each manifold is one node there): every segment
+becomes a hand-written ladder of its fingers on the drawn manifolds
+(`spice/pa_seg_ladder.spice`), and segment 1's outer finger is kicked and
+read against its centre finger. Idle, the kick falls to the solver's floor
+by 3 ns:
+
+| Manifold inductance | tt | fast_cold |
+|---|---|---|
+| drawn estimate | 93.19 dB | 96.96 dB |
+| halved | 86.75 dB | 90.75 dB |
+| doubled | 101.16 dB | 105.28 dB |
+
+(scratch runs of 2026-12-23 02:44-02:58, 80 s of CPU a corner). Under
++4 dBm the kick's tone between the fingers (26 uV at 1.2-3 ns) is within
+20 dB of the floor that reltol 1e-4 leaves between a kicked run and its
+unkicked twin, so the driven figure (18.72 dB at tt) reads that floor.
+
 The project's own rows (design review, `doc/design_review.rst`), CI-665fe72:
 
 | Row | Limit | Figure |
@@ -300,7 +318,8 @@ Verilog 13, Tcl 8.6 with tcllib, the IHP SG13G2 kit under `$PDK_ROOT`, and
 
 ```
 cells/      xschem leaves: pa_cell, pa_ref, cb_bias, bias_mirror, bias_dac, lvl_shift, cmp
-spice/      hand-written levels: eband_pa, pa_core, match_in, match_out, coil, pa_cal_cosim, pa_cal_held
+spice/      hand-written levels: eband_pa, pa_core, match_in, match_out, coil, pa_cal_cosim, pa_cal_held;
+            pa_seg_ladder (one segment finger by finger, for bench kick_finger)
 rtl/        pa_cal.sv and its d_cosim wrapper
 layout/     pa_core.tcl (Magic), the kit's PCells (pa_devices.py), core.mk, the plot script
 benches/    the decks and Tcl commands of the sign-off, and the blocks' own benches

@@ -10,7 +10,8 @@
 # kit's passives at the corner, which the search's models take: two
 # cap_cmim (10 and 40 um square; capacitance per area and per edge) from
 # their reactance at 1 GHz, and rsil (1/10 and 10/1 um; sheet and end
-# resistance) from their drop at 1 mA.
+# resistance) from their drop at 1 mA, and rppd (the same sizes) at
+# 0.1 mA.
 # With arguments, each is one set of the top's parameters (e.g.
 # "l_emit=0.5p l_cbb=16p"), run in turn as core1, core2, ...; without,
 # the defaults. Prints passives_done = 1 and core_sets = N.
@@ -66,16 +67,20 @@ xrt1 tr1 0 0 rsil w=1e-6 l=10e-6 b=0 m=1
 xrt2 tr2 0 0 rsil w=10e-6 l=1e-6 b=0 m=1
 irt1 0 tr1 1m
 irt2 0 tr2 1m
+xrp1 tp1 0 0 rppd w=1e-6 l=10e-6 b=0 m=1
+xrp2 tp2 0 0 rppd w=10e-6 l=1e-6 b=0 m=1
+irp1 0 tp1 0.1m
+irp2 0 tp2 0.1m
 .control
 set num_threads=1
 op
-print v(tr1) v(tr2)
+print v(tr1) v(tr2) v(tp1) v(tp2)
 ac lin 1 1e9 1e9
 print v(tc1) v(tc2)
 .endc
 .end"]
 set f [open [file join $bench::dir passives.txt] w]
-foreach line [split $out \n] { if {[regexp {^v\(t[cr][12]\) = } $line]} { puts $f $line } }
+foreach line [split $out \n] { if {[regexp {^v\(t[crp][12]\) = } $line]} { puts $f $line } }
 close $f
 puts "passives_done = 1"
 puts "core_sets = $i"

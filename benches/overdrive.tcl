@@ -14,7 +14,9 @@
 #     from 10 to 200 GHz away from the carrier's harmonics and their
 #     aliases (scripts/tone.tcl) in each 3 ns window from 3 to 15 ns, its
 #     growth from window to window, and its decay from the larger of the
-#     windows 1.2-3 and 3-6 ns (the kick) to 12-15 ns, as bench kick reads it;
+#     windows 1.2-3 and 3-6 ns (the kick) to 12-15 ns, as bench kick reads it,
+#     on the solver's points resampled to 0.1 ps (no harmonic of the carrier
+#     folds into the band there: scripts/tone.tcl);
 #  4. the cell's current i(vvccpa), each 1 ns mean, against its operating
 #     point: the time after the drive ends until it is within 2 % and stays.
 # The step: the maximum step is set for the odd mode alone (1 ps, 27
@@ -64,7 +66,6 @@ tran 1p [format %g $stop] 0 $tmax
 rusage all
 let nt = length(time)
 print nt
-linearize
 let pairs = v($n1) + v($n2) - v($n3) - v($n4)
 let d13 = v($n1) - v($n3)
 let d12 = v($n1) - v($n2)
@@ -83,12 +84,20 @@ set f [open [file join $bench::dir overdrive.log]]; set log [read $f]; close $f
 if {![regexp -line {^\s*nt\s*=\s*(\S+)} $log -> npts]} { error "overdrive: the log gives no count of time points" }
 puts [format "* %d time points over %.0f ns" [expr {int($npts)}] [expr {$stop*1e9}]]
 
-# Read the columns
+# Read the columns: the driven part on 0.1 ps, the cell's current on 1 ps
 set w [compress::read $data]
-set t [dict get $w time]
+set traw [dict get $w time]
 set cols {pairs d13 d12}
 foreach c $cols {
-    set wave($c) [lmap ti $t v [dict get $w $c] { list $ti $v }]
+    set raw {}
+    foreach ti $traw v [dict get $w $c] { if {$ti <= $tdrive} { lappend raw [list $ti $v] } }
+    set wave($c) [tone::resample $raw 0.1e-12]
+}
+set t {}
+set icell {}
+foreach p [tone::resample [lmap ti $traw v [dict get $w icell] { list $ti $v }] 1e-12] {
+    lappend t [lindex $p 0]
+    lappend icell [lindex $p 1]
 }
 
 # The largest tone of the three differences in t1..t2
@@ -120,7 +129,6 @@ set decay [expr {20*log10(max([lindex $amps 0], [lindex $amps 1], 1e-12)/max([li
 set tonemax [tcl::mathfunc::max {*}$amps]
 
 # The cell's current: 1 ns means, against the operating point
-set icell [dict get $w icell]
 set idle [lindex $icell 0]
 proc mean_ns {t v t1} {
     set s 0.0; set n 0

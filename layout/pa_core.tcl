@@ -71,7 +71,7 @@ proc pin {name layer x y} {
 # printed once with its inductance: a microstrip over the Metal1 ground plane,
 # L' = Z0/c0 with Z0 of air (Pozar, Microwave Engineering, section 3.8, microstrip
 # line), h from Metal1's top to the strap's bottom.
-array set height {metal5 3.63 metal6 4.97 metal7 9.77}
+array set height {metal5 5.48 metal6 7.31 metal7 14.11}
 proc strap {tree name layer w x y dir len} {
     global height printed
     set e [expr {$len < 0 ? -$w/2 : $w/2}]
@@ -461,6 +461,12 @@ foreach s {-1 1} {
         strap brf pair-segment metal7 $w_brf 0 [expr {$s*$y_brf}] x [expr {$t*$xt}]
     }
 }
+# odd-mode strap between the base tree's pair nodes, beside the centre
+# column: from the lower pair's line to 12 um short of the upper one,
+# where its resistor (rsil) sits. In the even mode both ends move
+# together and it carries nothing.
+set x_odd [expr {$w_brf/2 + 2.0 + 2.0}]
+strap brf odd-pairs metal7 4.0 $x_odd $y_brf y [expr {-2*$y_brf - 12.0}]
 # ---- the emitter return, L_emit a segment ----
 # Mutual inductance of two equal parallel filaments l long, d apart:
 # M = 0.2 l (ln(l/d + sqrt(1 + l^2/d^2)) - sqrt(1 + d^2/l^2) + d/l) pH, l and

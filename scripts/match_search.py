@@ -13,9 +13,12 @@ networks are cascaded as ABCD matrices with the core's two-port:
              series CDC
 
 Coils follow spice/coil.spice (Q 15 at 73 GHz with its R-L ladder);
-cap_cmim is 55 mohm in series with C = ca A + cp P, and rsil is
-rsh l/w + rend/w, with ca, cp, rsh and rend taken at each corner from
-the bench's test devices. The search: Nelder-Mead in the logarithm of
+cap_cmim is 55 mohm in series with C = ca A + cp P, and rsil and
+rppd are rsh l/w + rend/w, with ca, cp and each resistor's rsh and rend
+taken at each corner from the bench's test devices. The resistors'
+capacitance to the substrate is left out: the damper is a short rppd,
+whose few um^2 carry well under a femtofarad (a 1/72 um rsil carried
+about 10 fF and read 197 - j303 ohm at 73 GHz in place of 675 ohm). The search: Nelder-Mead in the logarithm of
 each size, within a factor of 2 of the present one, with penalties for
 the limits below. The spice files are written by hand from its result.
 
@@ -67,12 +70,12 @@ def read_run(rundir):
 def passives(path):
     v = {}
     for line in open(path):
-        m = re.match(r'v\((t[cr][12])\) = (\S+?)(?:,(\S+))?$', line.strip())
+        m = re.match(r'v\((t[crp][12])\) = (\S+?)(?:,(\S+))?$', line.strip())
         if not m:
             raise SystemExit(f'match_search: {path}: unread line "{line.strip()}"')
         v[m.group(1)] = complex(float(m.group(2)), float(m.group(3) or 0))
-    if set(v) != {'tc1', 'tc2', 'tr1', 'tr2'}:
-        raise SystemExit(f'match_search: {path}: want tc1 tc2 tr1 tr2, have {sorted(v)}')
+    if set(v) != {'tc1', 'tc2', 'tr1', 'tr2', 'tp1', 'tp2'}:
+        raise SystemExit(f'match_search: {path}: want tc1 tc2 tr1 tr2 tp1 tp2, have {sorted(v)}')
     # capacitance from the reactance at 1 GHz of 10 and 40 um squares
     w = 2*np.pi*1e9
     c1, c2 = -1/(w*v['tc1'].imag), -1/(w*v['tc2'].imag)
@@ -80,7 +83,10 @@ def passives(path):
     # rsil 1/10 um and 10/1 um at 1 mA
     r1, r2 = v['tr1'].real*1e3, v['tr2'].real*1e3
     rsh = (r1 - 10*r2)/9
-    return dict(ca=ca, cp=cp, rsh=rsh, rend=10*r2 - rsh)
+    # rppd 1/10 um and 10/1 um at 0.1 mA
+    q1, q2 = v['tp1'].real*1e4, v['tp2'].real*1e4
+    psh = (q1 - 10*q2)/9
+    return dict(ca=ca, cp=cp, rsh=rsh, rend=10*r2 - rsh, psh=psh, pend=10*q2 - psh)
 
 
 # ---- elements ----
@@ -91,6 +97,10 @@ def zcap(f, w_um, p):
 
 def zrsil(w_um, l_um, p):
     return p['rsh']*l_um/w_um + p['rend']/w_um
+
+
+def zrppd(w_um, l_um, p):
+    return p['psh']*l_um/w_um + p['pend']/w_um
 
 
 def zcoil(f, L):
@@ -141,7 +151,7 @@ def abcd2s(a):
 # ---- the networks ----
 
 # sizes: capacitors by the side of their square (um), coils in pH, the
-# damper RSB by its length (um) at 1 um wide
+# damper RSB (rppd) by its length (um) at 2 um wide
 SIZES = {'match_in': {'xc0': 'w', 'xl0': 'l', 'xc1': 'w', 'xl1': 'l', 'xc1b': 'w',
                       'xcdc': 'w', 'xrst': None, 'xlst': 'l', 'xcst': 'w', 'xrsb': 'l', 'xcsb': 'w'},
          'match_out': {'xlch': 'l', 'xcv': 'w', 'xrvd': None, 'xcvd': 'w', 'xlfeed': 'l',
@@ -170,8 +180,8 @@ def read_sizes(root='.'):
             x[f'{net}.{name}'] = float(val[:-1]) if val.endswith('p') else float(val)*1e6
             if f'{net}.{name}' == 'match_in.xrsb':
                 w = float(re.search(r'\bw=(\S+)', line).group(1))*1e6
-                if abs(w - 1) > 1e-9:
-                    raise SystemExit('match_search: the damper RSB is searched at 1 um wide')
+                if abs(w - 2) > 1e-9 or ' rppd ' not in line:
+                    raise SystemExit('match_search: the damper RSB is searched as rppd 2 um wide')
     return x
 
 
@@ -182,7 +192,7 @@ def net_in(f, x, p):
     a = a @ shunt(zcap(f, g('xc1b'), p)) @ series(zcap(f, g('xcdc'), p))
     wst, lst = g('xrst')
     a = a @ shunt(zrsil(wst, lst, p) + zcoil(f, g('xlst')*1e-12) + zcap(f, g('xcst'), p))
-    return a @ shunt(zrsil(1, g('xrsb'), p) + zcap(f, g('xcsb'), p))
+    return a @ shunt(zrppd(2, g('xrsb'), p) + zcap(f, g('xcsb'), p))
 
 
 def net_out(f, x, p):

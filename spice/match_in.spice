@@ -20,26 +20,25 @@
 * ground, resonant at 5.2 GHz, loads the manifold from 1 to 30 GHz; at
 * 73 GHz its 180 ohm of reactance costs little.
 .subckt match_in in out vss
-* first section: shunt 64 fF, series 21 pH
-xc0 in vss cap_cmim w=6.5e-6 l=6.5e-6 m=1
-xl0 in n1 coil l=21p
-* second section: shunt 72 fF, series 17 pH
-xc1 n1 vss cap_cmim w=6.9e-6 l=6.9e-6 m=1
-xl1 n1 n2 coil l=17p
-* shunt 0.49 pF
-xc1b n2 vss cap_cmim w=18.0e-6 l=18.0e-6 m=1
-* DC block at the manifold, 0.48 pF: -j4.5 ohm at 73 GHz
-xcdc n2 out cap_cmim w=17.8e-6 l=17.8e-6 m=1
+* first section: shunt 69 fF, series 31.8 pH
+xc0 in vss cap_cmim w=6.7e-6 l=6.7e-6 m=1
+xl0 in n1 coil l=31.8p
+* second section: shunt 97 fF, series 9.4 pH
+xc1 n1 vss cap_cmim w=8.0e-6 l=8.0e-6 m=1
+xl1 n1 n2 coil l=9.4p
+* shunt 0.48 pF
+xc1b n2 vss cap_cmim w=17.9e-6 l=17.9e-6 m=1
+* DC block at the manifold, 0.34 pF: -j6.4 ohm at 73 GHz
+xcdc n2 out cap_cmim w=15.0e-6 l=15.0e-6 m=1
 * stabiliser: 1.4 ohm (rsil 10u/0.7u) + 400 pH + 2.33 pF to ground
 xrst out st1 vss rsil w=10e-6 l=0.7e-6 b=0 m=1
 xlst st1 st2 coil l=400p
 xcst st2 vss cap_cmim w=39.4e-6 l=39.4e-6 m=1
-* broadband damper: 256 ohm (rsil 1u/36u, 190-340 ohm over the corners)
-* behind a 0.61 pF block. The segments' common emitter return (L_emit)
-* couples output to input; at twice its drawn estimate mu fell to 0.99
-* at 78-80 GHz at fast_cold, just above the band, too close for a tuned
-* trap. The damper costs about 1 dB of gain at 73 GHz, which the search
-* took back from the networks' match.
-xrsb out sb1 vss rsil w=1e-6 l=36e-6 b=0 m=1
+* broadband damper: 470 ohm (rppd 2u/3.4u) behind a 0.61 pF block. The
+* segments' common emitter return (L_emit) couples output to input; at
+* twice its drawn estimate mu fell to 0.94 at 78-80 GHz at fast_cold, just
+* above the band, too close for a tuned trap. A short rppd, since a long
+* rsil's substrate capacitance (about 10 fF at 1u/72u) shunts it at 73 GHz.
+xrsb out sb1 vss rppd w=2e-6 l=3.4e-6 b=0 m=1
 xcsb sb1 vss cap_cmim w=20e-6 l=20e-6 m=1
 .ends match_in

@@ -17,8 +17,8 @@
 * own so that bench mag can take it with the core: its losses, with those
 * of match_in, hold the core's K above 1 at 73 GHz.
 .subckt match_out_feed in vcc vss
-* choke, 12.5 pH, to the supply decoupling node
-xlch in nv coil l=12.5p
+* choke, 9.7 pH, to the supply decoupling node
+xlch in nv coil l=9.7p
 * supply decoupling: 4.6 pF beside 98 ohm (rsil 1u/13u) + 3.0 pF
 xcv nv vss cap_cmim w=55.6e-6 l=55.6e-6 m=1
 xrvd nv nvd vss rsil w=1e-6 l=13e-6 b=0 m=1
@@ -28,10 +28,10 @@ xlfeed vcc nv coil l=100p
 
 .subckt match_out in out vcc vss
 xfeed in vcc vss match_out_feed
-* series 60 pH, shunt 89 fF, series 92 pH
-xl2 in n2 coil l=60p
-xc2 n2 vss cap_cmim w=7.7e-6 l=7.7e-6 m=1
-xl3 n2 n3 coil l=92p
+* series 49.2 pH, shunt 93 fF, series 71.3 pH
+xl2 in n2 coil l=49.2p
+xc2 n2 vss cap_cmim w=7.8e-6 l=7.8e-6 m=1
+xl3 n2 n3 coil l=71.3p
 * DC block, 6 pF
 xcdc n3 out cap_cmim w=63.2e-6 l=63.2e-6 m=1
 .ends match_out

@@ -6,11 +6,13 @@
 * of 44 fingers fed from its centre lost 12 dB of MAG: failure notes).
 * The straps are those that layout/pa_core.tcl draws and prints; each
 * inductance is L' = Z0/c0 with the air Z0 of a microstrip over the Metal1
-* ground plane (Pozar, Microwave Engineering, section 3.8):
+* ground plane (Pozar, Microwave Engineering, section 3.8), each strap's
+* height from Metal1's top to its bottom in the kit's layer stack (Metal5
+* 5.48 um, TopMetal1 7.31 um, TopMetal2 14.11 um):
 *   tree  layer      centre to pair             pair to segment
-*   brf   TopMetal2  10 um x 59.2 um, 24.6 pH   10 um x 62.9 um, 26.2 pH
-*   cout  TopMetal1  10 um x 62.9 um, 18.7 pH   10 um x 9.0 um,  2.7 pH
-*   vcb   Metal5      6 um x 62.9 um, 20.8 pH    6 um x 21.7 um, 7.2 pH
+*   brf   TopMetal2  10 um x 59.2 um, 28.9 pH   10 um x 62.9 um, 30.7 pH
+*   cout  TopMetal1  10 um x 62.9 um, 22.9 pH   10 um x 9.0 um,  3.3 pH
+*   vcb   Metal5      6 um x 62.9 um, 25.4 pH    6 um x 21.7 um, 8.8 pH
 * The mutual inductance between the trees and the plane's own return are
 * left out: no EM run of the block exists.
 * L_emit = 0.25 pH a segment: the drawn return's 0.241 pH, which
@@ -31,7 +33,7 @@
 * vcbr (replica CB rail), cout (collector manifold centre), crep (replica
 * collectors), qb qc (Qref), vss.
 .subckt pa_core brf brep vcb vcbr cout crep qb qc vss
-.param lb1t=24.6p lb2t=26.2p lc1t=18.7p lc2t=2.7p lv1t=20.8p lv2t=7.2p lemit=0.25p
+.param lb1t=28.9p lb2t=30.7p lc1t=22.9p lc2t=3.3p lv1t=25.4p lv2t=8.8p lemit=0.25p
 * base manifold
 lb12 brf b12 {lb1t}
 lb34 brf b34 {lb1t}
@@ -63,6 +65,16 @@ xrcr13 c1 nc13 vss rsil w=4e-6 l=4.4e-6 b=0 m=1
 lcr13 nc13 c3 40p
 xrcr24 c2 nc24 vss rsil w=4e-6 l=4.4e-6 b=0 m=1
 lcr24 nc24 c4 40p
+* odd-mode resistor between the base tree's pair nodes (b12, b34): a strap
+* beside the centre column, 4 um of TopMetal2 over 106.4 um (71.2 pH), its
+* rsil at the upper end. Under +11 dBm the pairs 1-2 and 3-4 broke into a
+* half-carrier mode (36.5 GHz) on the base tree each time the CB devices
+* saturated, and shut the cell down; the collector straps above do not reach
+* it. In the even mode both ends move together and it carries nothing
+* (failure notes)
+.param lbpt=71.2p
+lbp b12 nbp {lbpt}
+xrbp nbp b34 vss rsil w=4e-6 l=4.4e-6 b=0 m=1
 * each segment's emitter return
 le1 e1 vss {lemit}
 le2 e2 vss {lemit}

@@ -19,14 +19,15 @@
 * section 3.8), W/h from the kit's typical layer stack (sg13g2_typ.itf:
 * Metal1's top to the line's bottom). Sheet resistance from the same stack:
 * 18 mohm/sq TopMetal1, 88 mohm/sq Metal3 and Metal4 (the two in parallel
-* for brf). The formula takes a plane under each line and no thickness;
-* the drawn Metal1 return lies beside the rows, so L is likely low, and lsc
-* scales every manifold inductance for a sweep.
+* for brf). The formula takes a plane under each line and no thickness,
+* as the drawn Metal1 plane under the segment gives; lsc scales every
+* manifold inductance for a sweep.
 *
-* Capacitance: the C-only extraction's, node by node, spread evenly over
-* the fingers that share the node: each base 5.0 fF to vss, each midpoint
-* 0.97 fF to vss, 0.55 fF to vcb and 0.30 fF to cout; each power tap of
-* brf 3.83 fF, of cout 2.24 fF, of vcb 2.19 fF to vss; the lines that
+* Capacitance: the C-only extraction's with the ground plane, node by
+* node, spread evenly over the fingers that share the node: each base
+* 6.37 fF to vss, each midpoint 1.61 fF to vss, 0.55 fF to vcb and 0.30 fF
+* to cout (the couplings as before the plane); each power tap of brf
+* 4.61 fF, of cout 2.67 fF, of vcb 3.12 fF to vss; the lines that
 * carry DC only as one node each. Left out: the bases' couplings to each
 * other, to brep and to floating fill (under 7 fF each kind, the segment
 * over), and the midpoints' to vcbr (2.1 fF).
@@ -172,7 +173,7 @@ XCDV dv vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
 
 * ---- wiring capacitance of the extraction, spread ----
 * bases and midpoints, every finger
-.param cbase=5.0f cmid=0.97f cmidv=0.55f cmidc=0.30f
+.param cbase=6.37f cmid=1.61f cmidv=0.55f cmidc=0.30f
 cb0 b0 vss {cbase}
 cb1 b1 vss {cbase}
 cb2 b2 vss {cbase}
@@ -223,7 +224,7 @@ cxc9 x9 co9 {cmidc}
 cxc10 x10 co10 {cmidc}
 cxc11 x11 co11 {cmidc}
 * manifold taps to vss, the ten power taps of each
-.param cbm=3.83f cco=2.24f cvb=2.19f
+.param cbm=4.61f cco=2.67f cvb=3.12f
 cbm0 bm0 vss {cbm}
 cbm1 bm1 vss {cbm}
 cbm2 bm2 vss {cbm}

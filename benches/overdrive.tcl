@@ -55,8 +55,10 @@ vrf1 rfa 0 sin(0 [format %.6g $vs] 73e9 0 0 0)
 vrf2 rfsrc rfa sin(0 [format %.6g $vs] 73e9 [format %g $tdrive] 0 180)
 rsrc rfsrc rfin 50
 rload rfout 0 50
-* 10 fC: 1 mA for 10 ps into the midpoint of segment 1
-ikick 0 $n1 pulse(0 1m 1n 1p 1p 9p 1)
+* 10 fC: 1 mA for 10 ps into the midpoint of segment 1, with 3 ps edges
+* (with 1 ps edges Sparse stopped at fast_cold on 'timestep too small' in
+* the run-mode replica's saturated CE, 11 ps after the kick)
+ikick 0 $n1 pulse(0 1m 1n 3p 3p 7p 1)
 @NODESET@
 .option method=gear reltol=1e-4 @SOLVER@
 .control

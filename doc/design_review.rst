@@ -224,6 +224,10 @@ Second round (S1-S15)
 Third round (T1-T13)
 --------------------
 
+Figures from @CI@ unless a run is named; the project's records are
+``doc/overdrive.md`` (``make overdrive``) and the networks' search
+(``make networks``).
+
 .. list-table::
    :header-rows: 1
    :widths: 5 22 7 36 30
@@ -233,37 +237,129 @@ Third round (T1-T13)
      - Severity
      - Test or run
      - Status
+   * - T1
+     - The emitters return through a strip, and stability rests on an
+       emitter inductance the layout cannot give
+     - high
+     - the ground plane drawn under the segment and Qref, each emitter
+       through its own strap and via1 (``layout/pa_core.tcl`` prints
+       L_emit from the drawn return); ``mu_min`` and ``mu_local`` at five
+       corners; ``r4_mu_sweep`` and ``r4_mu_local_sweep`` with L_emit and
+       L_cbb at 0.5, 1 and 2 times their drawn estimates
+     - closed: L_emit 0.241 pH a segment drawn (0.25 pH used); @T1@
+   * - T2
+     - Iq misses 6 % at a draw that CI does not run
+     - high
+     - 100 seeds at fast_cold, the tracking split
+     - open: not built in this round (``signoff/pending``)
+   * - T3
+     - OP1dB misses on the transistors at slow_hot
+     - high
+     - ``op1db_tr_slow_hot`` (bench ``agree`` at slow_hot)
+     - open: not built in this round (``signoff/pending``)
+   * - T4
+     - ``agree`` compares a settled model with unsettled transistors
+     - high
+     - ``model_vs_transient`` on the same window; own row at slow_hot
+     - open: not built in this round (``signoff/pending``)
+   * - T5
+     - A half-carrier odd mode squegs under overdrive
+     - high
+     - bench ``overdrive`` (+11 dBm for 15 ns, then no drive) at fast_hot
+       and fast_cold, ``make overdrive``, record ``doc/overdrive.md``;
+       outside CI (30-40 min of CPU a corner)
+     - @T5@
    * - T6
      - The kick row's miss is an alias of the carrier
      - high
      - ``kick_decay`` (bench ``kick``, tt and fast_cold); ``tests/tone.test``
        cases tone-4.1 to tone-4.6 (the 39th harmonic on a 1 ps grid, a real
        tone beside it, a real tone at its alias read on 0.1 ps)
-     - closed: the driven kick is read on the solver's points resampled to 0.1 ps, where every harmonic up to 30 THz folds to within 2 GHz of 73 or 146 GHz; 55.89 dB at tt, 25.73 dB at fast_cold, 126-131 dB idle (scratch runs of 2026-12-23 02:32-02:41)
+     - closed: the driven kick is read on the solver's points resampled to
+       0.1 ps; @T6@
    * - T7
      - The kick cannot see one finger against its neighbours
      - medium
-     - bench ``kick_finger`` (tt and fast_cold, idle): every segment the
-       ladder of ``spice/pa_seg_ladder.spice``, finger 0 kicked and read
-       against finger 5; the manifolds' inductance at 0.5 and 2 times its
-       estimate
-     - open until its row is in ``signoff/eband_pa.toml``: idle 93.19 dB at tt and 96.96 dB at fast_cold, 86.75-105.28 dB over the inductance sweep (scratch runs of 2026-12-23 02:44-02:58). Under +4 dBm the driven reading is bound by the solver's floor at reltol 1e-4 (18.72 dB at tt, kicked run against its unkicked twin)
+     - ``kick_finger_decay`` (bench ``kick_finger``, tt and fast_cold,
+       idle): every segment the ladder of ``spice/pa_seg_ladder.spice``,
+       finger 0 kicked and read against finger 5
+     - closed idle: @T7@. Under +4 dBm the reading is bound by the
+       solver's floor at reltol 1e-4 (18.72 dB at tt, a kicked run
+       against its unkicked twin, scratch run of 2026-12-23, before this
+       round's networks); listed in ``signoff/pending``
    * - T8
      - ``r5_mag`` cannot fail where K < 1
      - medium
-     - ``r5_mag`` (bench ``mag``): the core with match_in (its stabiliser
-       on the base manifold) and the collector's feed; ``mag73_db`` is
-       printed only where K > 1 and abs(delta) < 1, so a row at K <= 1 has no
-       figure and fails
-     - closed in scratch runs ``build/scratch/cosim/mag_stab_CORNER``: K
-       1.25 tt, 2.35 slow_hot, 1.49 fast_cold, 1.45 slow_cold, 1.62
-       fast_hot; MAG 21.7, 16.1, 22.6, 20.0, 20.7 dB. The bare core has
-       K < 1 at all five corners (printed as ``k73_core``)
+     - ``r5_mag`` (bench ``mag``): the core with match_in and the
+       collector's feed; ``mag73_db`` only where K > 1 and abs(delta) < 1;
+       ``r5_k73`` at five corners
+     - closed: @T8@; the bare core has K < 1 at all five corners
+       (``k73_core``)
+   * - T9
+     - The logic bench passes with the synchroniser removed
+     - medium
+     - a case whose comparator flips between sample and decision
+     - open: not built in this round (``signoff/pending``)
+   * - T10
+     - Measurements without known-answer tests
+     - medium
+     - ``tests/``
+     - open for ``scripts/model.tcl`` and ``mu_local_min``; ``tone::read``
+       and the tone reading have cases tone-4.1 to 4.6
    * - T11
      - The logic is lost in a path with capitals
      - medium
-     - ``tests/cold_caps.test`` (in ``make test``): a clone of the
-       committed tree under ``CapsTest/`` cold-starts with its logic
-       (bench ``cal``, tt); the former absolute path, a logic that never
-       drives the code and a missing ``pa_cal.vvp`` each fail the bench
-     - closed: 5 cases pass, about 45 s of CPU
+     - ``tests/cold_caps.test`` (in ``make test``): a clone under
+       ``CapsTest/`` cold-starts with its logic (bench ``cal``, tt); the
+       former absolute path, a logic that never drives the code and a
+       missing ``pa_cal.vvp`` each fail the bench
+     - closed: 5 cases pass (@CI@)
+   * - T12
+     - Documents and typed constants drift
+     - low
+     - reading
+     - open: not built in this round (``signoff/pending``)
+   * - T13
+     - The DAC's mismatch is not simulated
+     - medium
+     - ``iq_after_cal_mismatch`` with each unit its own instance
+     - open (``signoff/pending``: mismatch_dac_bits)
+
+Review of revision 4 (U1-U5)
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 36 30
+
+   * - #
+     - Finding
+     - Severity
+     - Test or run
+     - Status
+   * - U1
+     - One x cannot give both a small base sink and tight tracking
+     - high
+     - the tracking split; ``op1db_tr_slow_hot``
+     - open: not built in this round
+   * - U2
+     - The DAC's range covers too little of the spread before calibration
+     - high
+     - ``iq_before_cal`` sigma at fast_cold; the model's 1000 seeds
+     - open: not built in this round
+   * - U3
+     - The sigma budget left out the systematic offset
+     - high
+     - ``iq_after_cal`` without mismatch; the 100-seed record
+     - open: not built in this round
+   * - U4
+     - The new benches did not fit in CI
+     - medium
+     - CI's summed CPU in each closing note; ``overdrive`` runs its
+       recovery at a 1 ps maximum step and stays outside CI
+     - @U4@
+   * - U5
+     - The gain budget was still kept on the schematic
+     - medium
+     - ``gain_73ghz`` at slow_hot, on the extracted core, >= 8 dB kept
+     - @U5@

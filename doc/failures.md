@@ -509,6 +509,58 @@ unless a scratch run is named; figures from scratch runs are marked so.
     crossing ff_wcs_cold, the R4 sweep's corners in the search
     (`scripts/match_search.py`, `make networks`). Figures in the README.
 
+60. **The kick row's last miss was an alias of the carrier, not a mode.** At
+    fast_cold under +4 dBm bench `kick` read a 153 GHz tone in the segment
+    differences that rose from 19 to 32 uV (11.39 dB against 20,
+    CI-665fe72). Cause: the driven run's points, at steps of 0.2 ps and
+    less, carry the carrier's harmonics past 2.5 THz, and `linearize` on
+    the 1 ps grid folded the 39th (2847 GHz) to 153 GHz;
+    `tone::near_harmonic` left out harmonics only up to the 34th. On a
+    0.1 ps grid that tone is 0.2-0.7 uV. The fourth attempt of note 53, the
+    odd-mode strap made symmetric, met the row only because a symmetric
+    strap cancels the carrier's harmonics in the segment differences, and
+    the alias with them. Notes 23 and 32 were real modes and their fixes
+    stand: note 23 grew with no drive, so there was no carrier to fold;
+    note 32's tone was millivolts at 36.3 GHz. Fix: bench `kick` reads the
+    driven run's own points on a 0.1 ps grid, where every harmonic up to
+    30 THz folds to within 2 GHz of 73 or 146 GHz, which are left out;
+    guarding every harmonic on the 1 ps grid instead would leave out 82 %
+    of 10-200 GHz, 36 GHz among it. Goertzel's recurrence keeps the
+    reading at about 19 s a corner (tcltest cases tone-4.1 to 4.6).
+61. **The straps' heights in the layout script were not the kit's.**
+    `layout/pa_core.tcl` took Metal5, TopMetal1 and TopMetal2 at 3.63, 4.97
+    and 9.77 um above Metal1, where the kit's layer stack
+    (`sg13g2_typ.itf`) gives 5.48, 7.31 and 14.11 um, so every tree
+    inductance in `pa_core` was 17-23 % low. With the heights mended the
+    networks of note 59 gave 4.97 dB of flatness and 6.80 dB of gain at
+    slow_hot (`scripts/match_search.py evaluate`): the gain's flatness rests
+    on the base tree's inductance. Fix: the kit's heights, and the networks
+    searched again (note 62).
+62. **The first damper was not the resistor it was sized as.** The search
+    modelled rsil 1u/72u as 500 ohm; ngspice read it at 73 GHz as
+    197 - j303 ohm (slow_hot), its 72 um^2 carrying about 10 fF to the
+    substrate, and the flatness read 2.07 dB at slow_cold and 2.17 dB at
+    slow_hot against the search's 1.40 (bench `sp`, scratch runs of
+    2026-12-23). Cause: the search's resistor model has no substrate
+    capacitance. Fix: the damper is a short rppd (2u/3.4u, 540 - j75 ohm
+    with its block at 73 GHz), which the search models from the corner's
+    own rppd test devices (bench `core_s`).
+63. **A half-carrier odd mode under +11 dBm** (bench `overdrive`,
+    fast_hot, driven 15 ns at 0.2 ps, scratch runs of 2026-12-23): the
+    segment pairs 1-2 against 3-4 at 36.7 GHz, 0.43-0.46 V in the first
+    6 ns, falling to 6 uV and back to 0.18 V by 12-15 ns, the cell at
+    63 mA while it lasts; at fast_cold (1 ps maximum step) 0.48 V with no
+    decay, the cell at 7 mA just after the drive. Cause: the mode lives on
+    the base tree, which no odd-mode resistor reached; the collector
+    straps (note 32) are on the other tree. Attempts, each 10 ohm on a
+    strap of 40-50 pH: between the collector tree's pair nodes (largest
+    tone 0.46 V, unchanged), between the CB rail tree's pair nodes
+    (0.46 V), between the CB rail's segment taps 1-3 and 2-4 (0.46 V), and
+    between the base tree's pair nodes (7 uV: the mode gone); all three
+    pair resistors together (20 uV). Fix: 10 ohm (rsil) on a 71.2 pH strap
+    of TopMetal2 beside the centre column between the base tree's pair
+    nodes, drawn in the block's floor plan; figures in `doc/overdrive.md`.
+
 ## Open (listed in signoff/pending)
 
 - The 2 x 2 block of the core is a floor plan for its straps' lengths; its

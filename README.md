@@ -203,8 +203,11 @@ seeds give 0.75 % and 1.12 % (r3_tracking_sigma), a low draw.
 amplitude from the calibrated operating point (KLU, gear, 0.2 ps, reltol
 1e-4), 3 dB steps from -7 dBm to saturation, each read over 12-13 ns; the
 record is `doc/compress.md` and `doc/compress_CORNER.csv` (runs of
-2026-12-22 15:41-17:52, the design of this commit), 50-70 min of CPU a
-corner. Beside the model's figures (bench `model`):
+2026-12-22 15:41-17:52), 50-70 min of CPU a corner. **That record predates
+this design** (the ground plane, the trees' corrected heights, the
+networks searched again, the damper and the base tree's odd-mode strap)
+and was not run again; its figures below are the former design's, beside
+the model's figures of that time (bench `model`, CI-665fe72):
 
 | Corner | Gain | OP1dB, transistors | OP1dB, model | Psat, transistors | PAE at OP1dB, transistors |
 |---|---|---|---|---|---|
@@ -227,7 +230,33 @@ At fast_hot and Psat the CB device's Vce peaks at 2.27 V, past the model
 card's vce_max 1.6 V (R8); Vcb peaks at 1.68 V; one CB device's base
 current stays forward, 2.64 uA; the vcb rail carries 833 uA through L_cbb
 and sags by 103 mV. The seeded kick at Psat decays by 40.0 dB. At +11 dBm,
-3 dB past Psat's drive, Pout collapses to 7.9 dBm (failure note 49).
+3 dB past Psat's drive, Pout collapses to 7.9 dBm (failure note 49): the
+half-carrier mode of the base tree that bench `overdrive` now reads
+(failure note 63).
+
+## Stability against the drawn return, and overdrive
+
+The segment and Qref sit on a solid Metal1 ground plane, each emitter
+going into it through its own Metal2 strap and via1; the block's plane
+joins the segments over their width. `layout/pa_core.tcl` computes the
+return from the drawn straps and vias (Grover, *Inductance Calculations*)
+and prints it: **L_emit 0.241 pH a segment** (`pa_core` takes 0.25 pH).
+The straps' heights come from the kit's layer stack. At twice that return
+mu fell to 0.94 at 78-80 GHz at fast_cold (failure note 59): a 470 ohm
+rppd damper behind 0.61 pF at the base manifold, and networks searched
+again on the drawn core at the five corners and the crossing of fast
+transistors with slow passives (`make networks`, `scripts/match_search.py`),
+hold mu with L_emit and L_cbb at 0.5 and 2 times their estimates. Figures
+in the table above.
+
+Under +11 dBm the segment pairs broke into a half-carrier mode on the base
+tree; a 10 ohm resistor on a 71.2 pH strap between the base tree's pair
+nodes damps it (failure note 63). `make overdrive` runs bench `overdrive`
+(+11 dBm available for 15 ns, a 10 fC kick at 1 ns, then no drive for
+200 ns; 30-40 min of CPU a corner, outside CI) at fast_hot and fast_cold
+and writes `doc/overdrive.md`:
+
+The record and its figures are in `doc/overdrive.md`.
 
 ## The logic's flow
 
@@ -296,6 +325,8 @@ about 45 s of CPU. Other targets:
 | `make cal` | pa_cal's whole Icarus bench on the bias-loop model (`make cal-bench`: the reset test, the logic's checks, the listed misses), the model's calibration over 1000 seeds at the five corners (`make cal-seeds`, about 2 min), then the OpenROAD flow (`make flow`) |
 | `make model` | the model fitted and run at the five corners (bench `model`), its agreement with the transistors at tt (`agree`, about 20 min of CPU) and the check of the transient's setting (`agree_check`, about 35 min) |
 | `make compress` | compression sweeps of the extracted amplifier at the five corners, 50-70 min of CPU each, recorded in `doc/compress.md` and `doc/compress_CORNER.csv` (outside CI) |
+| `make networks` | the core's S-parameters at the five corners and the crossing ff_wcs_cold (bench `core_s`), then the matching networks' search (`scripts/match_search.py`), which prints the present networks' figures and the sizes it finds; outside CI, about 10 min of CPU |
+| `make overdrive` | bench `overdrive` at fast_hot and fast_cold, recorded in `doc/overdrive.md` (outside CI, 30-40 min of CPU a corner) |
 | `make datasheet` | `doc/datasheet.md` and its plots `doc/plots/ds_*.png` from the last sign-off run (`make test` or `make signoff`), the recorded sweeps, the model's seeds and a calibration waveform at tt; `RUN_NAME=...` names the run |
 
 ## Tools the project needs
@@ -316,6 +347,8 @@ about 45 s of CPU. Other targets:
   KLayout filler for the logic's flow.
 - gnuplot (Debian's gnuplot-nox, which `.ci/run` installs) for the
   datasheet's plots.
+- Python 3 with NumPy for the networks' search (`make networks`, outside
+  CI).
 
 ## Tree
 
@@ -327,11 +360,12 @@ rtl/        pa_cal.sv and its d_cosim wrapper
 layout/     pa_core.tcl (Magic), the kit's PCells (pa_devices.py), core.mk, the plot script
 benches/    the decks and Tcl commands of the sign-off, and the blocks' own benches
 scripts/    bench.tcl, sparam.tcl, tone.tcl, loop.tcl, drive.tcl, compress.tcl (measurements, with
-            tcltest cases); model.tcl and fit_bias.tcl (the model's fits); datasheet.tcl
+            tcltest cases); model.tcl and fit_bias.tcl (the model's fits); datasheet.tcl;
+            match_search.py (the networks' search); overdrive_doc.tcl (the overdrive record)
 model/      pa_env.sv, pa_sweep_tb.sv (the amplifier's envelope model), bias_loop.sv,
             cal_seeds.sv, cal.mk (the bias loop's model under pa_cal)
 flow/       the OpenROAD flow of pa_cal: config.mk, constraint.sdc, run.sh, fill.py, figures.tcl
 tests/      tcltest suites (all.tcl), the Icarus test of pa_cal, faults/ (planted test bugs)
 signoff/    eband_pa.toml, pa_cell.toml, crossings.toml, the locked limits, pending
-doc/        datasheet.md (generated), design_review.rst, failures.md, compress.md, plots/
+doc/        datasheet.md (generated), design_review.rst, failures.md, compress.md, overdrive.md, plots/
 ```

@@ -39,8 +39,15 @@ proc bench::ngspice {name text {may_fail 0}} {
     # run in the run folder, where d_cosim finds pa_cal.vvp
     set here [pwd]
     cd $dir
-    set failed [catch {exec ngspice -b $deck 2>@1} out]
+    # stderr apart: merged, its notes could split a printed value where
+    # stdout's buffer ended ("vtap = 1.81e+Note: Starting dynamic gmin
+    # stepping"); the log and the text returned are stdout, then stderr
+    set errfile [file join $dir $name.stderr]
+    set failed [catch {exec ngspice -b $deck 2> $errfile} out]
     cd $here
+    set f [open $errfile]; set err [::read $f]; close $f
+    file delete $errfile
+    set out "$out\n$err"
     set f [open [file join $dir $name.log] w]; puts $f $out; close $f
     if {$failed} {
         error "$who: ngspice failed on $name.sp: [string range $out end-600 end]"

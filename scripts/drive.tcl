@@ -150,7 +150,12 @@ proc drive::simulate {name deck solver} {
     variable nodeset
     if {$solver eq "klu" && !$klu_ok} { set solver sparse }
     set line [expr {$solver eq "klu" ? $nodeset : ""}]
-    set text [string map [list @SOLVER@ $solver @NODESET@ $line] $deck]
+    # KLU gets 1e12 ohm from every node to ground (rshunt: 2 pA at 2 V):
+    # without it its operating point at reltol 1e-4 met a singular matrix at
+    # tt and fast_cold once the damper and the base tree's odd-mode strap
+    # were in, and the run fell back to Sparse at 2.6 times the CPU
+    set opt [expr {$solver eq "klu" ? "klu rshunt=1e12" : $solver}]
+    set text [string map [list @SOLVER@ $opt @NODESET@ $line] $deck]
     if {![catch {bench::ngspice $name $text} log]} {
         return [dict merge [check_log $log $solver] [dict create solver $solver]]
     }

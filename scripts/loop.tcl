@@ -147,8 +147,12 @@ proc loop::measure {circuit args} {
     set nto "v(${pre}loopto)"
     set ac "ac dec ${-ppd} ${-start} ${-stop}"
 
+    # rshunt: 1e12 ohm from every node to ground (2 pA at 2 V); without it
+    # the operating point of cb_bias's loop at slow_hot in search mode, the
+    # cell off, failed every stepping and the transient op never ended
     set text "loop gain by Tian's method (${-name})
 $circuit
+.option rshunt=1e12
 .control
 set num_threads=1
 ${-control}
@@ -176,7 +180,12 @@ echo loop_done
 "
     set f [open $deck w]; puts $f $text; close $f
     set log [file join ${-dir} ${-name}.log]
-    set failed [catch {exec ngspice -b $deck 2>@1} out]
+    # stderr apart, so that its notes cannot split a printed line
+    set errfile [file join ${-dir} ${-name}.stderr]
+    set failed [catch {exec ngspice -b $deck 2> $errfile} out]
+    set f [open $errfile]; set err [::read $f]; close $f
+    file delete $errfile
+    set out "$out\n$err"
     set f [open $log w]; puts $f $out; close $f
     if {$failed} {
         error "loop::measure: ngspice failed on $deck: [string range $out end-400 end]"

@@ -256,7 +256,17 @@ nodes damps it (failure note 63). `make overdrive` runs bench `overdrive`
 200 ns; 30-40 min of CPU a corner, outside CI) at fast_hot and fast_cold
 and writes `doc/overdrive.md`:
 
-The record and its figures are in `doc/overdrive.md`.
+| Corner | Largest odd-mode tone | Its decay, kick to 12-15 ns | Iq back within 2 % after the drive | CPU |
+|---|---|---|---|---|
+| fast_hot | 14 uV (the kick's own 4.7 uV at 1.2-3 ns; without the strap 0.46 V) | -2.57 dB, read at the solver's floor of about 10 uV | 43 ns | 23 min (KLU) |
+| fast_cold | 0.64 mV (the kick, 1.2-3 ns) | 39.72 dB | 60 ns | 43 min (Sparse) |
+
+(`doc/overdrive.md`, runs of 2026-12-23 04:17-05:03 on commit 0453607's
+design.) At fast_hot no mode rises above the floor that reltol 1e-4 leaves
+under +11 dBm, so the decay figure there measures that floor, not a mode;
+the sign-off does not run the bench (listed in `signoff/pending`). Just
+after the drive the cell carries 10 mA, its bases pulled down by the
+rectified drive, and the bias loop brings it back.
 
 ## The logic's flow
 

@@ -561,6 +561,33 @@ unless a scratch run is named; figures from scratch runs are marked so.
     of TopMetal2 beside the centre column between the base tree's pair
     nodes, drawn in the block's floor plan; figures in `doc/overdrive.md`.
 
+64. **A printed figure was split by ngspice's notes** (bench `model` at
+    slow_cold in the clean-clone run of commit 0453607: "no value of vtap";
+    its log read `vtap = 1.8198677751e+Note: Starting dynamic gmin
+    stepping`). Cause: the benches merged ngspice's stderr into its stdout,
+    and stdout, buffered when it is not a terminal, ended its buffer in the
+    middle of a line just as the next operating point printed its note.
+    Fix: `bench::ngspice` and `loop::measure` keep stderr apart and hand on
+    stdout, then stderr (`scripts/bench.tcl`, `scripts/loop.tcl`).
+65. **KLU found no operating point for the driven runs at tt** once the
+    damper and the base tree's odd-mode strap were in, even from Sparse's
+    brf, and the runs fell back to Sparse at 2.6 times the CPU (the same
+    clean-clone run: agree 39 min of ngspice time against 18, kick 29
+    against 22). Cause: a singular matrix in KLU's first iterations; a
+    full nodeset could not help, since KLU refuses a nodeset on a node with
+    no diagonal entry (the trees' inductor-only nodes, a kit rsil beside an
+    inductor). Fix: the KLU decks carry `rshunt=1e12` (2 pA at 2 V), and
+    the operating point converges (tt: 23.7515 mA, as Sparse's).
+
+66. **Bench `loop` hung at slow_hot** (the clean-clone run of commit
+    0453607: not finished after 20 minutes). Cause: the operating point of
+    cb_bias's loop in search mode, the cell off, failed dynamic and true
+    gmin stepping and source stepping with the new networks, and ngspice's
+    transient operating point never ended. Fix: the loop decks carry
+    `rshunt=1e12`, and the operating point converges by gmin stepping in
+    2 s; 99.6 and 60.6 deg at slow_hot, 85.8 and 59.5 deg at tt (bench
+    `loop`, scratch runs of 2026-12-23 05:40).
+
 ## Open (listed in signoff/pending)
 
 - The 2 x 2 block of the core is a floor plan for its straps' lengths; its

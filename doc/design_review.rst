@@ -45,14 +45,15 @@ First review (R1-R10)
    * - R4
      - The base ballast damps nothing from 1 to 200 GHz
      - high
-     - ``mu_min`` and ``mu_local`` (bench ``sp``), ``r4_mu_sweep`` (bench
-       ``sp_sweep``: L_cbb and L_emit at 0.5, 1, 1.5 times, fast_cold)
-     - closed: mu_min 1.026, mu_local 1.105 (worst corners); sweep 1.027 at fast_cold
+     - ``mu_min`` and ``mu_local`` (bench ``sp``), ``r4_mu_sweep`` and
+       ``r4_mu_local_sweep`` (bench ``sp_sweep``: L_cbb and L_emit at 0.5, 1
+       and 2 times their drawn estimates, fast_cold)
+     - closed: @R4@
    * - R5
      - The gain budget closed at 5.5 dB before extraction
      - high
      - ``r5_mag`` (bench ``mag``, tt and slow_hot), ``gain_73ghz``
-     - closed on the extracted core: the stabilised core's MAG 16.1 dB at slow_hot (K = 2.35), 21.7 dB at tt (K = 1.25); gain_73ghz 9.42 dB at slow_hot (see T8)
+     - closed on the extracted core: @R5@ (see T8)
    * - R6
      - Nothing tied the search to VCC
      - high
@@ -182,8 +183,14 @@ Second round (S1-S15)
    * - S9
      - An odd mode under drive
      - high
-     - ``kick_decay`` (bench ``kick``, tt and fast_cold, idle and +4 dBm)
-     - closed with T6: the growing 153 GHz tone at fast_cold (11.39 dB, CI-665fe72) was the carrier's 39th harmonic folded on the 1 ps grid. Read on 0.1 ps: 55.89 dB at tt and 25.73 dB at fast_cold under +4 dBm, 126-131 dB idle (scratch runs of 2026-12-23 02:32-02:41). At fast_hot and Psat the seeded kick decays by 40.0 dB (``make compress``, still read on 1 ps)
+     - ``kick_decay`` (bench ``kick``, tt and fast_cold, idle and +4 dBm);
+       bench ``overdrive`` at +11 dBm (``make overdrive``)
+     - open: the growing 153 GHz tone of CI-665fe72 was an alias (T6); read
+       on 0.1 ps the pairs' 36.5 GHz mode decayed by 39-41 dB under +4 dBm
+       on the first networks of this round (scratch runs of 2026-12-23).
+       With the base tree's odd-mode strap (T5) the 10 fC kick's tone under
+       +4 dBm stays under the solver's floor at reltol 1e-4, and the row
+       reads floor against floor (@KICK@); listed in ``signoff/pending``
    * - S10
      - The load line, and the gain it costs
      - high

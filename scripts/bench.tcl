@@ -54,9 +54,13 @@ proc bench::ngspice {name text {may_fail 0}} {
     }
     # refuse a run whose logic did not load: vvp's, the Icarus shim's and
     # d_cosim's own messages, and the port counts d_cosim finds empty
-    foreach line [split $out \n] {
-        if {[regexp {Unable to open input file|mismatched XSPICE/co-simulator|d_cosim failed to load|Icarus shim failed|Cannot open shared library} $line]} {
-            error "$who: the calibration logic did not load in $name.sp (see $name.log): [string trim $line]"
+    # (the cause first: vvp's own line names the file it could not open)
+    foreach pattern {{Unable to open input file} {Cannot open shared library} {Icarus shim failed}
+                     {d_cosim failed to load} {mismatched XSPICE/co-simulator}} {
+        foreach line [split $out \n] {
+            if {[string first $pattern $line] >= 0} {
+                error "$who: the calibration logic did not load in $name.sp (see $name.log): [string trim $line]"
+            }
         }
     }
     foreach line [split $out \n] {

@@ -6,9 +6,9 @@ test or run that shows it closed, and its status. Severity: *high* would
 ship a part that fails a binding row or does not work; *medium* costs
 margin or hides a fault; *low* is a measurement or documentation fault.
 Rows of ``signoff/eband_pa.toml`` that are not locked are the project's
-own. Figures are from the CI run named in the README's table (CI-6e4d409: both
-sign-off runs inside ``make test``), on the extracted core, unless another
-run is named.
+own. Figures of the first two rounds are from the CI runs they name, and
+of the third from CI-5d787a0 (both sign-off runs inside ``make test``), on
+the extracted core, unless another run is named.
 
 First review (R1-R10)
 ---------------------
@@ -48,12 +48,12 @@ First review (R1-R10)
      - ``mu_min`` and ``mu_local`` (bench ``sp``), ``r4_mu_sweep`` and
        ``r4_mu_local_sweep`` (bench ``sp_sweep``: L_cbb and L_emit at 0.5, 1
        and 2 times their drawn estimates, fast_cold)
-     - closed: @R4@
+     - closed: mu_min 1.028, mu_local 1.088 (worst corners); sweep 1.0254 at fast_cold, least and least local, with L_emit and L_cbb at 0.5-2 times (CI-5d787a0)
    * - R5
      - The gain budget closed at 5.5 dB before extraction
      - high
      - ``r5_mag`` (bench ``mag``, tt and slow_hot), ``gain_73ghz``
-     - closed on the extracted core: @R5@ (see T8)
+     - closed on the extracted core: the stabilised core's MAG 14.75 dB at slow_hot (K = 3.22), 18.46 dB at tt (K = 2.21); gain_73ghz 8.67 dB at slow_hot (CI-5d787a0) (see T8)
    * - R6
      - Nothing tied the search to VCC
      - high
@@ -190,7 +190,7 @@ Second round (S1-S15)
        on the first networks of this round (scratch runs of 2026-12-23).
        With the base tree's odd-mode strap (T5) the 10 fC kick's tone under
        +4 dBm stays under the solver's floor at reltol 1e-4, and the row
-       reads floor against floor (@KICK@); listed in ``signoff/pending``
+       reads floor against floor (-1.28 dB at tt, -1.19 dB at fast_cold under +4 dBm; 108.3 and 117.2 dB idle, CI-5d787a0); listed in ``signoff/pending``
    * - S10
      - The load line, and the gain it costs
      - high
@@ -231,7 +231,7 @@ Second round (S1-S15)
 Third round (T1-T13)
 --------------------
 
-Figures from @CI@ unless a run is named; the project's records are
+Figures from CI-5d787a0 unless a run is named; the project's records are
 ``doc/overdrive.md`` (``make overdrive``) and the networks' search
 (``make networks``).
 
@@ -253,7 +253,7 @@ Figures from @CI@ unless a run is named; the project's records are
        L_emit from the drawn return); ``mu_min`` and ``mu_local`` at five
        corners; ``r4_mu_sweep`` and ``r4_mu_local_sweep`` with L_emit and
        L_cbb at 0.5, 1 and 2 times their drawn estimates
-     - closed: L_emit 0.241 pH a segment drawn (0.25 pH used); @T1@
+     - closed: L_emit 0.241 pH a segment drawn (0.25 pH used); mu_min 1.028 and mu_local 1.088 at the five corners; the sweep at 0.5-2 times 1.0254 (least and least local), with the damper at the manifold and the networks searched again (failure notes 58, 59, 61, 62)
    * - T2
      - Iq misses 6 % at a draw that CI does not run
      - high
@@ -275,7 +275,7 @@ Figures from @CI@ unless a run is named; the project's records are
      - bench ``overdrive`` (+11 dBm for 15 ns, then no drive) at fast_hot
        and fast_cold, ``make overdrive``, record ``doc/overdrive.md``;
        outside CI (30-40 min of CPU a corner)
-     - @T5@
+     - met in the record (``doc/overdrive.md``, runs of 2026-12-23 04:17-05:03): with 10 ohm on a 71.2 pH strap between the base tree's pair nodes the half-carrier mode (0.46 V without it) does not rise above the solver's floor at fast_hot (14 uV), and at fast_cold the kick decays by 39.7 dB; Iq is back within 2 % 43 ns (fast_hot) and 60 ns (fast_cold) after the drive. Not judged by the sign-off (listed: overdrive_rows)
    * - T6
      - The kick row's miss is an alias of the carrier
      - high
@@ -283,14 +283,14 @@ Figures from @CI@ unless a run is named; the project's records are
        cases tone-4.1 to tone-4.6 (the 39th harmonic on a 1 ps grid, a real
        tone beside it, a real tone at its alias read on 0.1 ps)
      - closed: the driven kick is read on the solver's points resampled to
-       0.1 ps; @T6@
+       0.1 ps; the alias is gone (failure note 60); the row now reads the solver's floor under drive (see S9), listed
    * - T7
      - The kick cannot see one finger against its neighbours
      - medium
      - ``kick_finger_decay`` (bench ``kick_finger``, tt and fast_cold,
        idle): every segment the ladder of ``spice/pa_seg_ladder.spice``,
        finger 0 kicked and read against finger 5
-     - closed idle: @T7@. Under +4 dBm the reading is bound by the
+     - closed idle: 87.5 dB at tt and 88.9 dB at fast_cold (CI-5d787a0). Under +4 dBm the reading is bound by the
        solver's floor at reltol 1e-4 (18.72 dB at tt, a kicked run
        against its unkicked twin, scratch run of 2026-12-23, before this
        round's networks); listed in ``signoff/pending``
@@ -300,7 +300,7 @@ Figures from @CI@ unless a run is named; the project's records are
      - ``r5_mag`` (bench ``mag``): the core with match_in and the
        collector's feed; ``mag73_db`` only where K > 1 and abs(delta) < 1;
        ``r5_k73`` at five corners
-     - closed: @T8@; the bare core has K < 1 at all five corners
+     - closed: K 2.10-3.22, MAG 14.75 dB at slow_hot and 18.46 dB at tt (CI-5d787a0); the bare core has K < 1 at all five corners
        (``k73_core``)
    * - T9
      - The logic bench passes with the synchroniser removed
@@ -320,7 +320,7 @@ Figures from @CI@ unless a run is named; the project's records are
        ``CapsTest/`` cold-starts with its logic (bench ``cal``, tt); the
        former absolute path, a logic that never drives the code and a
        missing ``pa_cal.vvp`` each fail the bench
-     - closed: 5 cases pass (@CI@)
+     - closed: 5 cases pass (CI-5d787a0)
    * - T12
      - Documents and typed constants drift
      - low
@@ -364,9 +364,9 @@ Review of revision 4 (U1-U5)
      - medium
      - CI's summed CPU in each closing note; ``overdrive`` runs its
        recovery at a 1 ps maximum step and stays outside CI
-     - @U4@
+     - CI-5d787a0: 144.7 min of user CPU, under 150; overdrive outside CI (23-43 min a corner)
    * - U5
      - The gain budget was still kept on the schematic
      - medium
      - ``gain_73ghz`` at slow_hot, on the extracted core, >= 8 dB kept
-     - @U5@
+     - closed: 8.67 dB at slow_hot on the extracted core with the drawn plane, the trees at the kit's heights, the damper and the odd-mode strap (CI-5d787a0)

@@ -55,86 +55,89 @@ the bias loop sees one load in every mode.
 
 ## Results
 
-Figures from one run, named **CI-665fe72** below: `.ci/run` on a clean
-clone of commit 665fe72 with an empty HOME, 2026-12-22 22:59-23:30. Its
+Figures from one run, named **CI-5d787a0** below: `.ci/run` on a clean
+clone of commit 5d787a0 with an empty HOME, 2026-12-23 05:52-06:31. Its
 `signoff run signoff/pa_cell.toml` ended **SIGNOFF PASS** (DRC, LVS and
 extraction of the drawn core). Its `signoff run signoff/eband_pa.toml`
-ended **SIGNOFF OPEN**: every item passed but the kick row at fast_cold,
-listed in `signoff/pending`, and all three planted faults were caught. Only SIGNOFF PASS is a sign-off. Every row is on
-the extracted `pa_cell` and `pa_ref`; the H-trees are the drawn straps'
-inductances from a microstrip formula. "Worst" is over the five corners (tt;
-slow_cold, slow_hot: ss, wcs, 1.9 V; fast_cold, fast_hot: ff, bcs, 2.1 V;
--20 / 27 / 85 C).
+ended **SIGNOFF OPEN**: every item passed but two rows, kick_decay and
+model_vs_transient, listed in `signoff/pending`, and all three planted
+faults were caught. Only SIGNOFF PASS is a sign-off. Every row is on
+the extracted `pa_cell` and `pa_ref`, each on its drawn ground plane; the
+H-trees are the drawn straps' inductances from a microstrip formula over
+that plane, heights from the kit's layer stack. "Worst" is over the five
+corners (tt; slow_cold, slow_hot: ss, wcs, 1.9 V; fast_cold, fast_hot: ff,
+bcs, 2.1 V; -20 / 27 / 85 C).
 
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| Small-signal gain at 73 GHz | >= 6 dB | 11.53 dB | 9.42 dB (slow_hot) | met |
-| Gain variation 71-76 GHz | <= 2 dB | 0.81 dB | 0.81 dB (tt) | met |
-| Stability factor mu, 1-200 GHz | > 1 | 1.026 | 1.026 (slow_cold) | met |
-| mu, least local minimum above 2 GHz (own row) | > 1 | 1.109 | 1.105 (slow_hot) | met |
+| Small-signal gain at 73 GHz | >= 6 dB | 10.83 dB | 8.67 dB (slow_hot) | met |
+| Gain variation 71-76 GHz | <= 2 dB | 0.38 dB | 1.62 dB (slow_hot) | met |
+| Stability factor mu, 1-200 GHz | > 1 | 1.030 | 1.028 (fast_cold, fast_hot) | met |
+| mu, least local minimum above 2 GHz (own row) | > 1 | 1.091 | 1.088 (slow_hot) | met |
+| mu with L_emit and L_cbb at 0.5-2 times the drawn estimates (own rows, fast_cold) | > 1 | - | 1.025 (least and least local) | met |
 | Iq after calibration | within 6 % | 1.04 % | 1.22 % (slow_hot) | met |
-| Iq after calibration, 10 seeds at every corner | within 6 % | 1.60 % (seed 3) | 1.87 % (fast_hot, seed 4) | met |
-| Iq after calibration, 30 seeds at fast_cold (own row) | within 6 % | - | 4.25 % (seed 14) | met |
-| Iq before calibration (reset code), reported | none | 1.02 % | 1.38 % (slow_hot); 8.66 % worst seed (fast_cold) | reported |
-| Calibration done, Iq within 2 % | <= 40 cycles | 28.2 | 28.2 (tt) | met |
+| Iq after calibration, 10 seeds at every corner | within 6 % | 1.82 % (seed 2) | 3.79 % (fast_cold, seed 2) | met |
+| Iq after calibration, 30 seeds at fast_cold (own row) | within 6 % | - | 3.79 % (seed 2) | met |
+| Iq before calibration (reset code), reported | none | 1.03 % | 1.32 % (slow_hot); 10.1 % worst seed (fast_cold) | reported |
+| Calibration done, Iq within 2 % | <= 40 cycles | 28.3 | 28.3 | met |
 | DC power, both rails, at typical | <= 60 mW | 51.2 mW | - | met |
-| Bias-loop phase margin, search and run mode | >= 45 deg | 86.9 deg | 54.7 deg (fast_cold, run) | met |
-| CB-rail regulator phase margin, whole amplifier | >= 45 deg | 59.6 deg | 57.2 deg (fast_hot) | met |
-| Iq after calibration, 10 us supply ramp | within 6 % | 1.04 % | 1.22 % (slow_hot) | met |
-| Cell's peak current while DONE is low (own row) | <= 0.5 mA | 0.145 mA | 0.153 mA (slow_cold) | met |
-| Cell's peak in the 200 ns after DONE (own row) | <= 1.1 x final | 1.005 | 1.006 (fast_cold seed 22) | met |
+| Bias-loop phase margin, search and run mode | >= 45 deg | 85.8 deg | 55.1 deg (fast_cold) | met |
+| CB-rail regulator phase margin, whole amplifier | >= 45 deg | 59.5 deg | 57.0 deg (fast_hot) | met |
+| Iq after calibration, 10 us supply ramp | within 6 % | - | 1.22 % | met |
+| Cell's peak current while DONE is low (own row) | <= 0.5 mA | 0.144 mA | 0.152 mA (slow_cold) | met |
+| Cell's peak in the 200 ns after DONE (own row) | <= 1.1 x final | - | 1.006 (fast_cold seed 21) | met |
 | Brown-out: Iq after the new search; cell while POR_N low (own rows, tt) | 6 %; 0.5 mA | 1.04 %; 0.140 mA | - | met |
-| Kick decay, idle and +4 dBm (own row, tt and fast_cold) | >= 20 dB | 44.1 dB | 11.39 dB (fast_cold, +4 dBm) | **missed** (pending) |
-| OP1dB at 73 GHz (model) | >= 5 dBm | 6.96 dBm | 6.05 dBm (slow_hot) | met |
-| Model against stepped transient, tt | within 1 dB | 0.14 dB | - | met |
-| Saturated output power (stretch) | >= 8 dBm | 12.68 dBm | 11.09 dBm (slow_hot) | met |
-| PAE at OP1dB (stretch) | >= 10 % | 8.99 % | 7.54 % (slow_hot) | **missed** (pending) |
+| Kick decay, idle and +4 dBm (own row, tt and fast_cold) | >= 20 dB | -1.28 dB (+4 dBm); 108.3 dB idle | -1.28 dB (tt, +4 dBm) | **missed** (pending): floor against floor |
+| Finger against finger, idle (own row, tt and fast_cold) | >= 20 dB | 87.5 dB | 87.5 dB (tt) | met |
+| OP1dB at 73 GHz (model) | >= 5 dBm | 8.19 dBm | 6.10 dBm (slow_hot) | met |
+| Model against stepped transient, tt | within 1 dB | 1.57 dB | - | **missed** (pending) |
+| Saturated output power (stretch) | >= 8 dBm | 10.56 dBm | 10.49 dBm (slow_hot) | met |
+| PAE at OP1dB (stretch) | >= 10 % | 11.72 % | 7.44 % (slow_hot) | **missed** (pending) |
+| Stabilised core's K and MAG at 73 GHz (own rows) | K > 1; MAG >= 12 dB | K 2.21, 18.5 dB | K 2.10 (slow_cold); 14.75 dB (slow_hot) | met |
 | Logic bench failures | 0 | 0 | - | met |
 | Logic flow: setup, hold slack | >= 0 ns | 1.64 ns; 0.13 ns | - | met |
 | Logic flow: DRC markers | 0 | 0 | - | met |
 
-The networks are matched to the extracted core: on the schematic alone,
-which carries no wiring capacitance once the layout exists, the same
-networks give 5.21 dB at slow_hot (`signoff sim ... sp --corner slow_hot
---schematic`, run of 2026-12-22 05:43), against 9.42 dB extracted.
+Under +4 dBm the base tree's odd-mode strap leaves the 10 fC kick's tone
+(1.7 uV at tt) under the floor that reltol 1e-4 leaves in the segment
+differences (1-10 uV), so the kick row reads floor against floor; on this
+round's first networks, without the strap, the pairs' mode rang at
+120-458 uV and decayed by 39-41 dB (scratch runs of 2026-12-23). The
+agree row: the transistors' OP1dB at tt is 6.62 dBm, the model's 8.19 dBm
+(bench `agree`, CI-5d787a0).
+
+The networks are matched to the extracted core; the schematic alone, with
+no wiring capacitance, is not run again for them (5.21 dB at slow_hot on
+the former networks, run of 2026-12-22 05:43).
 
 The kick row reads the kicked finger's segment against the other three
 in one run (failure note 53). Under drive it reads the solver's own points
 on a 0.1 ps grid: on the 1 ps grid of CI-665fe72 the carrier's 39th
 harmonic (2847 GHz) folded to 153 GHz and read as a tone that grew
-(11.39 dB at fast_cold). Read on 0.1 ps, the kick decays under +4 dBm by
-55.89 dB at tt and 25.73 dB at fast_cold (the pairs' 36.5 GHz mode, 120 to
-6.2 uV), and idle by 126.29 and 131.08 dB (bench `kick`, scratch runs of
-2026-12-23 02:32-02:41).
+(failure note 60).
 
 Bench `kick_finger` sees one finger against its neighbours, which the
 extracted cell cannot (each manifold is one node there): every segment
 becomes a hand-written ladder of its fingers on the drawn manifolds
 (`spice/pa_seg_ladder.spice`), and segment 1's outer finger is kicked and
 read against its centre finger. Idle, the kick falls to the solver's floor
-by 3 ns:
+by 3 ns: 87.5 dB at tt and 88.9 dB at fast_cold (CI-5d787a0, about 80 s
+of CPU a corner); with the manifolds' inductance halved and doubled,
+86.8-105.3 dB (scratch runs of 2026-12-23 02:44-02:58, before this
+round's networks). Under +4 dBm the kick's tone between the fingers is
+within 20 dB of the floor that reltol 1e-4 leaves between a kicked run
+and its unkicked twin (18.72 dB at tt, the same scratch runs): listed.
 
-| Manifold inductance | tt | fast_cold |
-|---|---|---|
-| drawn estimate | 93.19 dB | 96.96 dB |
-| halved | 86.75 dB | 90.75 dB |
-| doubled | 101.16 dB | 105.28 dB |
-
-(scratch runs of 2026-12-23 02:44-02:58, 80 s of CPU a corner). Under
-+4 dBm the kick's tone between the fingers (26 uV at 1.2-3 ns) is within
-20 dB of the floor that reltol 1e-4 leaves between a kicked run and its
-unkicked twin, so the driven figure (18.72 dB at tt) reads that floor.
-
-The project's own rows (design review, `doc/design_review.rst`), CI-665fe72:
+The project's own rows (design review, `doc/design_review.rst`), CI-5d787a0:
 
 | Row | Limit | Figure |
 |---|---|---|
-| r1_cal_code, r1_cal_err | code 2..29, CAL_ERR low | code 16 at every corner without mismatch; 9..23 over the seeds |
+| r1_cal_code, r1_cal_err | code 2..29, CAL_ERR low | code 16 at every corner without mismatch; 9..24 over the seeds |
 | r2_dac_margin (slow_cold, code 31) | >= 0 V | 0.479 V (the budget's 0.5 V is not reached) |
 | mirror_headroom (slow_hot, code 31) | >= 0.25 V | 0.408 V |
-| r3_tracking_sigma, reported | - | tt 0.75 %, slow_cold 0.64 %, slow_hot 0.45 %, fast_cold 1.12 %, fast_hot 0.99 % |
-| r4_mu_sweep (fast_cold) | > 1 | 1.027 |
-| r5_mag | >= 12 dB | 16.1 dB at slow_hot (K = 2.35), 21.7 dB at tt (K = 1.25): the MAG of the core with match_in and its feed (scratch runs of 2026-12-23; the bare core has K < 1) |
+| r3_tracking_sigma, reported | - | 1.06 % at the worst corner over 10 seeds; 1.48 % over 30 seeds at fast_cold |
+| r4_mu_sweep, r4_mu_local_sweep (fast_cold; L_emit and L_cbb at 0.5, 1, 2 times) | > 1 | 1.0254, 1.0254 (L_cbb 4 pH, L_emit 0.5 pH) |
+| r5_mag, r5_k73 | >= 12 dB; K > 1 | 14.75 dB at slow_hot (K = 3.22), 18.46 dB at tt (K = 2.21); least K 2.10 (slow_cold): the core with match_in and its feed (the bare core has K < 1) |
 | r6 (VDDL after VCC; POR_N pulse), tt | 6 %, code 2..29; 40 cycles | 1.04 %, code 16; 28.2 cycles |
 | r10_cmp_offset, 10 seeds at tt | sigma <= 0.5 mV | 0.405 mV |
 | cmp_iref_headroom (VCC less the pin) | >= 0.4 V | 0.640 V (slow_cold); the pin sits at 1.02-1.26 V |
@@ -151,34 +154,32 @@ segments' collector load, the base node's capacitance and feed, the DC
 family of the power finger with its base forced behind the ballast (R9),
 isothermal and 10 K warmer, and a thermal step. The model then runs each
 input power alone from the operating point for 60 ns, in steps of
-100 ps. Figures of bench `model` in CI-665fe72:
+100 ps. Figures of bench `model` in CI-5d787a0:
 
 | Corner | OP1dB | Psat | PAE at OP1dB | Gain | OP1dB over 12-13 ns |
 |---|---|---|---|---|---|
-| tt | 6.96 dBm | 12.68 dBm | 8.99 % | 11.43 dB | 8.03 dBm |
-| slow_cold | 7.05 dBm | 11.72 dBm | 9.80 % | 11.71 dB | 8.02 dBm |
-| slow_hot | 6.05 dBm | 11.09 dBm | 7.54 % | 10.20 dB | 6.37 dBm |
-| fast_cold | 8.68 dBm | 13.69 dBm | 12.44 % | 13.02 dB | 11.00 dBm |
-| fast_hot | 7.84 dBm | 14.10 dBm | 10.34 % | 12.10 dB | 9.13 dBm |
+| tt | 8.19 dBm | 10.56 dBm | 11.72 % | 10.71 dB | 8.92 dBm |
+| slow_cold | 7.46 dBm | 11.27 dBm | 10.65 % | 11.29 dB | 8.42 dBm |
+| slow_hot | 6.10 dBm | 10.49 dBm | 7.44 % | 9.46 dB | 6.44 dBm |
+| fast_cold | 8.94 dBm | 14.61 dBm | 13.31 % | 11.85 dB | 9.07 dBm |
+| fast_hot | 8.53 dBm | 14.29 dBm | 11.93 % | 10.89 dB | 8.72 dBm |
 
-The fit's residuals at tt: AM-PM line 0.06 deg, the thermal coefficient's
-spread 0.063 mV/K, the anchor's base offset 0.09 mV, the base node's
-capacitance spread 0.14 %, the thermal step's time constant 0.6 %. Its
-thermal time constant is 12.1-12.7 ns at the five corners.
+The fit's residuals at tt, as of CI-665fe72 (not read again on this
+round's core): AM-PM line 0.06 deg, the thermal coefficient's spread
+0.063 mV/K, the anchor's base offset 0.09 mV, the base node's capacitance
+spread 0.14 %, the thermal step's time constant 0.6 %.
 
 Against the transistors at tt (bench `agree`: a small-signal point and two
 amplitudes 1.5 dB apart around the model's Pin1dB, 13 ns each from the
-calibrated operating point, read over 12-13 ns; CI-665fe72, 18 min of
-ngspice time), the transistors' OP1dB is 6.81 dBm at Pin -3.90 dBm,
-0.14 dB from the model's settled 6.96 dBm. Over the same 12-13 ns the
-model reads 8.03 dBm, 1.21 dB away: the model's slow bias state settles
-more slowly than the transistors' bias, and its cell current falls a
-little with drive (23.35 to 23.27 mA) where the transistors' rises (24.95
-to 25.16 mA from Pin -4.22 to -2.72 dBm). The row compares settled figures;
-the rest is a listed model fault (failure note 47). The check of the
-setting, 0.1 ps and reltol 1e-5 against 0.2 ps and 1e-4 at Pin -3.47 dBm
-(the model's Pin1dB) over 12-13 ns, differs by 0.035 dB (bench
-`agree_check`, run of 2026-12-22 16:55-17:38, 34 min of ngspice time).
+calibrated operating point, read over 12-13 ns; CI-5d787a0), the
+transistors' OP1dB is 6.62 dBm at Pin -3.34 dBm, 1.57 dB under the model's
+settled 8.19 dBm (8.92 dBm over the same 12-13 ns, 2.30 dB away): the
+locked row misses and is listed in `signoff/pending`. On the former
+networks the two were 0.14 dB apart (CI-665fe72); the networks searched
+again on the drawn core moved the model further from the transistors than
+its fit follows (design review T4, not built yet). The check of the
+setting (bench `agree_check`, 0.035 dB, run of 2026-12-22 16:55-17:38) was
+not run again.
 
 The bias loop's model (`model/bias_loop.sv`, driven by the real pa_cal)
 over 1000 seeds at each corner (`make cal-seeds`, 2026-12-22; fitted by
@@ -296,21 +297,25 @@ slow passives at 1.9 V and -20 C, is the locked corner slow_cold.
 | ss, bcs passives, wcs HBT, 1.9 V, 85 C | 1.49 %, 16 | 6.28 dB, 0.10 dB, 1.112 | 0.007 mV, 0.77 V | 163 uA, 34.3 ns | 46 ns | 3.7 nV |
 | ff, wcs passives, bcs HBT, 2.1 V, -20 C | 0.72 %, 16 | 15.2 dB, **2.46 dB**, 1.034 | **0.53 mV**, 0.95 V | 191 uA, 61.5 ns | 70 ns | 0.07 nV |
 
-Two blocks miss at the last crossing and are listed in `signoff/pending`:
-the gain variation (the networks were searched at the five locked corners)
-and the comparator reference's settling at 80 ns (settled at 90 ns;
-calibration there still ends within 0.72 %).
+Two blocks missed at the last crossing. The gain variation there is met
+since the networks were searched with that crossing in the search: 1.75 dB
+(bench `sp` at ff_wcs_cold, gain 16.22 dB, mu_local_min 1.069; scratch run
+of 2026-12-23 04:57, the networks of this commit without the base tree's
+odd-mode strap, which carries nothing in the even mode). The comparator
+reference's settling at 80 ns (settled at 90 ns; calibration there still
+ends within 0.72 %) was not run again and stays listed.
 
 CI's time: `.ci/run` prints the wall time of `make test` and the CPU time of
-all it ran. CI-665fe72, on 8 cores with nothing else running: 31 min 19 s
-wall, **138.7 min** of user and 1.2 min of system CPU, under the 150 min
-that keeps CI within 120 minutes on 2 cores. The largest shares, summed
-run times of each bench: cal (75 cold starts) 27 min, kick 22 min, agree
-21 min, cal_model 15 min, startup 11 min, model 10 min, the planted
-model slip 8 min. CI-ed668ba, the run before it,
-took 168.1 min: bench cal then ran 1.4 us past POR_N, kick ran an
-unkicked twin of each run, and agree ran three amplitudes (failure note
-52).
+all it ran. CI-5d787a0, on 8 cores with nothing else running: 37 min 9 s
+wall, **144.7 min** of user and 1.7 min of system CPU, under the 150 min
+that keeps CI within 120 minutes on 2 cores. What this round added and
+what paid for it: kick_finger about 2.5 min (two idle runs), the cold
+start from a folder with capitals about 1 min, r5_k73 at five corners
+under 1 min; KLU's operating point mended with rshunt (failure note 65)
+kept agree and kick on KLU (23.7 and 20.1 min of ngspice time in
+CI-5d787a0), which on Sparse had cost 39 and 29 min of
+ngspice time (the clean-clone run of commit 0453607). Bench `overdrive`
+(23-43 min a corner) stays outside CI (`make overdrive`).
 
 ## Set-up and the two commands
 

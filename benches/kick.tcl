@@ -62,15 +62,7 @@ set nodes [lmap k {1 2 3 4} { string cat xdut.xcore.xs$k. $mid }]
 # is a small signal, and 1 ps at the default tolerance serves.
 proc run {name vs} {
     global code nodes
-    if {$vs > 0} {
-        set opt ".option method=gear reltol=1e-4 @SOLVER@"
-        set tmax 0.2p
-        set grid 0.1e-12
-    } else {
-        set opt ".option method=gear @SOLVER@"
-        set tmax 1p
-        set grid 1e-12
-    }
+    lassign [drive::kick_setting $vs] opt tmax grid
     set lets {}
     set writes {}
     set files {}

@@ -68,15 +68,7 @@ set centre xdut.xcore.xs1.x5
 # grid.
 proc run {name vs {kick 1}} {
     global code top outer centre lsc
-    if {$vs > 0} {
-        set opt ".option method=gear reltol=1e-4 @SOLVER@"
-        set tmax 0.2p
-        set grid 0.1e-12
-    } else {
-        set opt ".option method=gear @SOLVER@"
-        set tmax 1p
-        set grid 1e-12
-    }
+    lassign [drive::kick_setting $vs] opt tmax grid
     set data [file join $bench::dir ${name}_d05.txt]
     set deck "eband_pa kick_finger: $name, laddered segments, inductance x $lsc
 [bench::held_circuit $code "" 1 $top]

@@ -21,9 +21,10 @@
 #     point: the time after the drive ends until it is within 2 % and stays.
 # The step: the maximum step is set for the odd mode alone (1 ps, 27
 # points a cycle of a 36.5 GHz mode), and under drive ngspice's error
-# control at reltol 1e-4 takes shorter steps; the steps it took under
-# drive and after are printed, and `tclsh benches/overdrive.tcl check`
-# reruns the driven 15 ns at the 0.2 ps of every other driven bench.
+# control at reltol 1e-4 takes shorter steps; the count of time points it
+# took is printed, and `tclsh benches/overdrive.tcl check` reruns the
+# driven 15 ns alone at the 0.2 ps of every other driven bench (there
+# iq_end_ma is the current at 15 ns, and no iq_recover_ns).
 # Prints overdrive_decay_db, overdrive_growth_db (the largest growth from
 # one window to the next, dB), overdrive_tone_mv, iq_recover_ns,
 # iq_idle_ma, iq_end_ma (the 1 ns mean just after the drive) and

@@ -133,6 +133,20 @@ wrdata $data [join $cols]
     return $m
 }
 
+# drive::kick_setting VS
+# The seeded kick's setting at source amplitude VS (0: idle): {options
+# line, maximum step, grid read}. Under drive the large-signal setting
+# (gear, 0.2 ps, reltol 1e-4), read on 0.1 ps, where no harmonic of the
+# carrier folds into the band (scripts/tone.tcl); idle the kick is a small
+# signal, 1 ps at the default tolerance serves, and with no carrier 1 ps is
+# read. The options line keeps @SOLVER@ for drive::simulate.
+proc drive::kick_setting {vs} {
+    if {$vs > 0} {
+        return [list ".option method=gear reltol=1e-4 @SOLVER@" 0.2p 0.1e-12]
+    }
+    return [list ".option method=gear @SOLVER@" 1p 1e-12]
+}
+
 # drive::simulate NAME DECK SOLVER
 # Runs DECK (its solver option @SOLVER@, its .nodeset line @NODESET@) as
 # NAME.sp in the run folder and returns drive::check_log's dict with the

@@ -1,7 +1,7 @@
 # eband_pa
 #
 #   make typ      cold start at typical, calibration, S-parameters at the code
-#   make test     tcltest suites, the logic test, both sign-off runs, the datasheet, then the pending list
+#   make test     tcltest suites, the logic test, the sign-off runs, the datasheet, then the pending list
 #   make corners  every row of the amplifier at the five corners
 #   make core     draw the core, DRC, LVS, extraction, then sp, cal and mag on it
 #   make crossings  the blocks' shortest benches between the corners (outside CI)
@@ -22,7 +22,7 @@ CONFIG := signoff/eband_pa.toml
 JOBS ?= $(shell nproc)
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist vvp typ test flow tcltest logic logic-figures signoff corners core crossings cal model compress datasheet networks overdrive clean
+.PHONY: all netlist vvp typ test flow tcltest logic logic-figures signoff signoff-crossings corners core crossings cal model compress datasheet networks overdrive clean
 all: typ
 
 # Netlist the leaves from cells/*.sch
@@ -71,7 +71,12 @@ logic-figures: $(LOGIC_TB)
 signoff: netlist vvp core-layout
 	signoff run $(CONFIG) -j $(JOBS)
 
-test: tcltest logic signoff datasheet
+# Judge the small-signal rows at the crossings of signoff/crossings.toml
+# (bench sp, about half a minute of CPU a crossing)
+signoff-crossings: netlist vvp core-draw
+	signoff run signoff/crossings.toml -j $(JOBS)
+
+test: tcltest logic signoff signoff-crossings datasheet
 	@echo "== signoff/pending (open items, printed by make test)"
 	@cat signoff/pending
 

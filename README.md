@@ -294,7 +294,7 @@ slow passives at 1.9 V and -20 C, is the locked corner slow_cold.
 | Crossing | cal: Iq error, code | sp: gain, flatness, mu local | cmp_start: settle at 80 ns, pin headroom | cb_bias: sink, Iq settle | dac_start: settle | lvl_shift_tr: out with VDDL absent |
 |---|---|---|---|---|---|---|
 | ff, bcs, 1.9 V, 85 C | 0.08 %, 17 | 10.8 dB, 0.52 dB, 1.112 | 0.0002 mV, 0.88 V | 183 uA, 44.5 ns | 46 ns | 0.04 uV |
-| ss, bcs passives, wcs HBT, 1.9 V, 85 C | 1.49 %, 16 | 6.28 dB, 0.10 dB, 1.112 | 0.007 mV, 0.77 V | 163 uA, 34.3 ns | 46 ns | 3.7 nV |
+| ss, bcs passives, wcs HBT, 1.9 V, 85 C | 1.49 %, 16 | the gain misses 6 dB: 3.27 dB at 73 GHz on this design's networks (row x_gain_73ghz, pending) | 0.007 mV, 0.77 V | 163 uA, 34.3 ns | 46 ns | 3.7 nV |
 | ff, wcs passives, bcs HBT, 2.1 V, -20 C | 0.72 %, 16 | 15.2 dB, **2.46 dB**, 1.034 | **0.53 mV**, 0.95 V | 191 uA, 61.5 ns | 70 ns | 0.07 nV |
 
 Two blocks missed at the last crossing. The gain variation there is met

@@ -92,10 +92,15 @@ core: netlist vvp core-layout
 # crossings of signoff/crossings.toml (outside CI; figures in the README)
 CROSSINGS := ff_low_hot ss_bcs_hot ff_wcs_cold
 CROSS_BENCHES := cal sp cmp_start cb_bias dac_start lvl_shift_tr
+# A missed row of sp is recorded and listed, not a stop; a run that
+# measured nothing is
 crossings: netlist vvp core-draw
-	@set -o pipefail; for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
-	  signoff sim signoff/crossings.toml $$b --corner $$c --samples 0 -j $(JOBS) \
-	    --out build/signoff/crossings/$$c.$$b | grep -v '^row ' || exit 1; done; done
+	@for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
+	  out=$$(signoff sim signoff/crossings.toml $$b --corner $$c --samples 0 -j $(JOBS) \
+	    --out build/signoff/crossings/$$c.$$b 2>&1); rc=$$?; echo "$$out" | grep -v '^row '; \
+	  if [ $$rc -ne 0 ]; then echo "$$out" | grep '^row '; \
+	    echo "$$out" | grep -q '^row .*, missed' && ! echo "$$out" | grep -q '^row .*not measured' || exit 1; fi; \
+	done; done
 
 # Fit the model on the extracted core at every corner, then compare it
 # with the transistors at tt (bench agree, about 20 min of CPU), then check
@@ -114,23 +119,27 @@ compress: $(COMPRESS_CORNERS:%=compress-%)
 compress-%: netlist vvp core-draw
 	-signoff sim $(CONFIG) compress --corner $* --samples 0 -j 1 --out build/signoff/compress-$*
 
-# Take the core's S-parameters at the five corners (fast_cold also with
-# L_emit and L_cbb swept) and at the crossing of fast transistors with
-# slow passives, then print the present networks' figures and the search's
-# sizes (scripts/match_search.py; outside CI, about 10 min of CPU). The
+# Take the core's S-parameters at the five corners (slow_hot also at code
+# 15, fast_cold also with L_emit and L_cbb swept) and at both crossings of
+# transistors with passives, then print the present networks' figures and the search's
+# sizes (scripts/match_search.py; outside CI, about 20 min of CPU). The
 # spice files are edited by hand from its result.
 NET_CORNERS := tt slow_cold slow_hot fast_hot
 NET_RUNS := $(foreach c,$(NET_CORNERS),build/signoff/networks-$c/spec/core_s/$c) \
+  build/signoff/networks-slow_hot-code15/spec/core_s_code15/slow_hot \
   build/signoff/networks-fast_cold/spec/core_s_sweep/fast_cold \
-  build/signoff/networks-ff_wcs_cold/spec/core_s/ff_wcs_cold
+  build/signoff/networks-ff_wcs_cold/spec/core_s/ff_wcs_cold \
+  build/signoff/networks-ss_bcs_hot/spec/core_s/ss_bcs_hot
 NET_SEED ?= 4
-NET_STARTS ?= 4
+NET_HOPS ?= 10
 networks: netlist vvp core-draw
 	@set -e; for c in $(NET_CORNERS); do \
 	  signoff sim $(CONFIG) core_s --corner $$c --samples 0 -j 1 --out build/signoff/networks-$$c; done
+	signoff sim $(CONFIG) core_s_code15 --corner slow_hot --samples 0 -j 1 --out build/signoff/networks-slow_hot-code15
 	signoff sim $(CONFIG) core_s_sweep --corner fast_cold --samples 0 -j 1 --out build/signoff/networks-fast_cold
-	signoff sim signoff/crossings.toml core_s --corner ff_wcs_cold --samples 0 -j 1 --out build/signoff/networks-ff_wcs_cold
-	python3 scripts/match_search.py search $(NET_SEED) $(NET_STARTS) $(NET_RUNS) | tee build/signoff/networks.log
+	@set -e; for c in ff_wcs_cold ss_bcs_hot; do \
+	  signoff sim signoff/crossings.toml core_s --corner $$c --samples 0 -j 1 --out build/signoff/networks-$$c; done
+	python3 scripts/match_search.py search $(NET_SEED) $(NET_HOPS) $(NET_RUNS) | tee build/signoff/networks.log
 
 # Run the overdrive bench at fast_hot and fast_cold (outside CI), then
 # write its record doc/overdrive.md

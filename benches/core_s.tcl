@@ -14,11 +14,20 @@
 # 0.1 mA.
 # With arguments, each is one set of the top's parameters (e.g.
 # "l_emit=0.5p l_cbb=16p"), run in turn as core1, core2, ...; without,
-# the defaults. Prints passives_done = 1 and core_sets = N.
+# the defaults. A first argument `-code N` holds code N in place of 16 and
+# names the set "code=N" (slow_hot sits at the step from 15 to 16).
+# Prints passives_done = 1 and core_sets = N.
 set root [pwd]
 source [file join $root scripts bench.tcl]
 bench::init core_s
 set code 16
+set tag ""
+if {[lindex $argv 0] eq "-code"} {
+    set code [lindex $argv 1]
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} { error "core_s: -code wants 0..31, not $code" }
+    set tag "code=$code"
+    set argv [lrange $argv 2 end]
+}
 
 # Replace the networks in a copy of the top level
 set f [open [file join $root spice eband_pa.spice]]; set top [read $f]; close $f
@@ -44,14 +53,14 @@ vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 .control
 set num_threads=1
-sp lin 796 1e9 200e9
+sp lin 797 1e9 200e9
 set wr_singlescale
 set wr_vecnames
 wrdata $data S_1_1 S_2_1 S_1_2 S_2_2
 .endc
 .end"
     bench::ngspice core$i $deck
-    set f [open [file join $bench::dir core$i.set] w]; puts $f $p; close $f
+    set f [open [file join $bench::dir core$i.set] w]; puts $f [string trim "$p $tag"]; close $f
 }
 
 # The passives alone, in a deck of their own

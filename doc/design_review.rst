@@ -370,3 +370,21 @@ Review of revision 4 (U1-U5)
      - medium
      - ``gain_73ghz`` at slow_hot, on the extracted core, >= 8 dB kept
      - closed: 8.67 dB at slow_hot on the extracted core with the drawn plane, the trees at the kit's heights, the damper and the odd-mode strap (CI-5d787a0)
+
+Crossings of the corners (X1)
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 36 30
+
+   * - #
+     - Finding
+     - Severity
+     - Test or run
+     - Status
+   * - X1
+     - Gain collapses with slow HBTs and fast capacitors
+     - high
+     - ``x_gain_73ghz``, ``x_gain_flatness``, ``x_mu_min`` (``signoff/crossings.toml``, in make test)
+     - open: 4.96 dB against 6 after three attempts (failure note 67)

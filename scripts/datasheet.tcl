@@ -5,6 +5,7 @@
 #     S-parameters and the model bench's sweeps at every corner, the agree
 #     bench's transistor points at tt),
 #   - the recorded compression sweeps doc/compress_CORNER.csv (make compress),
+#     and the transistors' OP1dB at slow_hot, set below with its run,
 #   - the bias-loop model's 1000 seeds at each corner from the same run
 #     (bench cal_model, fitted there),
 #   - a calibration waveform, run here at tt (one cold start, about 2 min).
@@ -202,6 +203,17 @@ foreach r [numbers $wave 4] {
 set d [data [file join $work cal_wave.dat] $rows]
 plot ds_cal.png "set xlabel 'time, ns'\nset ylabel 'Iq, mA'\nset y2label 'CODE'\nset y2range \[0:32\]\nset y2tics\nset ytics nomirror\nplot '$d' u 1:2 w l lw 2 t 'Iq (VCCPA)', '$d' u 1:3 axes x1y2 w steps lw 2 t 'CODE', '$d' u 1:(\$4*25) w l dt 2 t 'DONE (25 = high)'"
 
+# ---- The transistors' OP1dB at slow_hot, recorded outside the sign-off ----
+
+# The extracted amplifier's own OP1dB at slow_hot and the run that made it:
+# the sign-off's OP1dB row judges the model, and no bench of it runs the
+# transistors' sweep at slow_hot (signoff/pending: op1db_slow_hot_transistors)
+set op1db_tr 3.74
+set op1db_run "bench `agree` at slow_hot on these networks, run of 2026-12-23 23:22; the model reads 5.88 dBm there"
+set op1db_note [format "On the extracted transistors OP1dB %s 5 dBm at slow_hot: %.2f dBm (%s)%s." \
+    [expr {$op1db_tr < 5 ? "misses" : "meets"}] $op1db_tr $op1db_run \
+    [expr {$op1db_tr < 5 ? "; listed in signoff/pending, while the row above judges the model" : ""}]]
+
 # ---- doc/datasheet.md ----
 set table [slurp [file join $spec table.md]]
 set template {# eband_pa datasheet
@@ -216,6 +228,9 @@ transistors are judged on the extracted `pa_cell` and `pa_ref`; OP1dB, Psat
 and PAE come from the real-number model fitted on that extracted core.
 
 @TABLE@
+
+@OP1DB@
+
 ## S-parameters
 
 ![S-parameters](plots/ds_sparams.png)
@@ -262,6 +277,6 @@ the real pa_cal, fitted at each corner (bench `cal_model`, @NAME@).
 
 One segment of the power core as drawn by layout/pa_core.tcl (`make core-plot`).}
 set md [open [file join $root doc datasheet.md] w]
-puts -nonewline $md [string map [list @NAME@ $name @TABLE@ $table @NTT@ $nseeds(tt) @NFC@ $nseeds(fast_cold)] $template]
+puts -nonewline $md [string map [list @NAME@ $name @TABLE@ $table @OP1DB@ $op1db_note @NTT@ $nseeds(tt) @NFC@ $nseeds(fast_cold)] $template]
 close $md
 puts "datasheet: wrote doc/datasheet.md and [llength [glob -directory $plots ds_*.png]] plots"

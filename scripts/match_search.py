@@ -5,12 +5,12 @@ by make networks) at several corners at once, and prints the figures of
 the networks now in spice/ beside those of the search's result. The
 networks are cascaded as ABCD matrices with the core's two-port:
 
-  match_in:  shunt C0, series L0, shunt C1, series L1, shunt C1B, series
-             CDC, then at the manifold the stabiliser trap (RST, LST, CST)
-             and the damper (RSB behind CSB)
+  match_in:  shunt C1, series L1, shunt C1B, series CDC, then at the
+             manifold the stabiliser trap (RST, LST, CST) and the damper
+             (RSB behind CSB)
   match_out: at the collectors the feed (LCH to CV, RVD-CVD and LFEED
              to an AC-grounded supply), series L2, shunt C2, series L3,
-             series CDC
+             shunt C3, series L4, series CDC
 
 Coils follow spice/coil.spice (Q 15 at 73 GHz with its R-L ladder);
 cap_cmim is 55 mohm in series with C = ca A + cp P, and rsil and
@@ -18,15 +18,21 @@ rppd are rsh l/w + rend/w, with ca, cp and each resistor's rsh and rend
 taken at each corner from the bench's test devices. The resistors'
 capacitance to the substrate is left out: the damper is a short rppd,
 whose few um^2 carry well under a femtofarad (a 1/72 um rsil carried
-about 10 fF and read 197 - j303 ohm at 73 GHz in place of 675 ohm). The search: Nelder-Mead in the logarithm of
-each size, within a factor of 2 of the present one, with penalties for
-the limits below. The spice files are written by hand from its result.
+about 10 fF and read 197 - j303 ohm at 73 GHz in place of 675 ohm).
+
+The search minimises the sum of the limits' shortfalls below, less a
+hundredth of the least gain at 73 GHz, by Nelder-Mead in the logarithm of
+each size within a factor of 2 of the present one, then from HOPS
+random steps about the best point. Every corner and crossing is judged
+alike: the capacitor corner moves every cap_cmim by 10 % whatever the HBT
+corner. The spice files are written by hand from its result.
 
   python3 scripts/match_search.py evaluate RUNDIR ...
-  python3 scripts/match_search.py search SEED STARTS RUNDIR ...
+  python3 scripts/match_search.py search SEED HOPS RUNDIR ...
 
 RUNDIR: a bench core_s run folder (spec/core_s/CORNER). A run whose
-parameter set is empty is the corner itself; the others are the R4 sweep.
+parameter set is empty is the corner itself, one named code=N the corner
+at code N; the others are the R4 sweep, judged on mu alone.
 """
 import json
 import os
@@ -37,10 +43,29 @@ import numpy as np
 
 Z0 = 50.0
 F73 = 73e9
-# limits: flatness at the corners and at the crossing, least mu from 1 to
-# 200 GHz, least local minimum of mu (nominal and swept), load conductance
-FLAT, FLAT_CROSS, MU, MUL, MUL_SWEEP, LOAD = 1.4, 1.7, 1.02, 1.06, 1.03, 0.05
-CROSSINGS = ('ff_wcs_cold',)
+# limits: gain at 73 GHz and flatness at every corner and crossing, least
+# mu from 1 to 200 GHz, least local minimum of mu (nominal and swept).
+# GAIN is not reached at the crossing ss_bcs_hot: the search then raises
+# the least gain as far as the other limits let it. Bench sp reads the
+# flatness 0.1-0.15 dB above this model at the slow corners, and the gain
+# at 73 GHz up to 0.1 dB above it.
+GAIN, FLAT, MU, MUL, MUL_SWEEP = 6.1, 1.76, 1.02, 1.05, 1.03
+# the gain at 73 GHz kept at every locked corner (the architecture's
+# budget at slow_hot)
+GAIN_CORNERS = 8.05
+# the stabilised core of bench mag (match_in, the core, the collector's
+# feed) at 73 GHz: Rollett's K and its MAG (rows r5_k73, r5_mag)
+K73, MAG73 = 1.05, 12.5
+# the load line: the admittance into match_out at the collector manifold
+# at 73 GHz, 121 - j239 mS, on which the model's OP1dB met 5 dBm at
+# slow_hot; its conductance within these shares at slow_hot and at the
+# crossing of slow HBTs with fast capacitors, its susceptance within
+# 0.1 times that conductance at slow_hot
+LOAD_Y = 0.1214 - 0.2392j
+LOAD = {'slow_hot': 0.03, 'ss_bcs_hot': 0.15}
+LOAD_B = 0.1
+CROSSINGS = ('ff_wcs_cold', 'ss_bcs_hot')
+RSB_MAX = 4.0
 
 
 # ---- the bench's data ----
@@ -152,13 +177,13 @@ def abcd2s(a):
 
 # sizes: capacitors by the side of their square (um), coils in pH, the
 # damper RSB (rppd) by its length (um) at 2 um wide
-SIZES = {'match_in': {'xc0': 'w', 'xl0': 'l', 'xc1': 'w', 'xl1': 'l', 'xc1b': 'w',
-                      'xcdc': 'w', 'xrst': None, 'xlst': 'l', 'xcst': 'w', 'xrsb': 'l', 'xcsb': 'w'},
+SIZES = {'match_in': {'xc1': 'w', 'xl1': 'l', 'xc1b': 'w', 'xcdc': 'w', 'xrst': None,
+                      'xlst': 'l', 'xcst': 'w', 'xrsb': 'l', 'xcsb': 'w'},
          'match_out': {'xlch': 'l', 'xcv': 'w', 'xrvd': None, 'xcvd': 'w', 'xlfeed': 'l',
-                       'xl2': 'l', 'xc2': 'w', 'xl3': 'l', 'xcdc': 'w'}}
-SEARCHED = ['match_in.xc0', 'match_in.xl0', 'match_in.xc1', 'match_in.xl1', 'match_in.xc1b',
-            'match_in.xcdc', 'match_in.xrsb', 'match_out.xlch', 'match_out.xl2',
-            'match_out.xc2', 'match_out.xl3']
+                       'xl2': 'l', 'xc2': 'w', 'xl3': 'l', 'xc3': 'w', 'xl4': 'l', 'xcdc': 'w'}}
+SEARCHED = ['match_in.xc1', 'match_in.xl1', 'match_in.xc1b', 'match_in.xcdc', 'match_in.xrsb',
+            'match_in.xcsb', 'match_out.xlch', 'match_out.xl2', 'match_out.xc2', 'match_out.xl3',
+            'match_out.xc3', 'match_out.xl4', 'match_out.xcdc']
 
 
 def read_sizes(root='.'):
@@ -187,30 +212,35 @@ def read_sizes(root='.'):
 
 def net_in(f, x, p):
     g = lambda k: x['match_in.' + k]
-    a = shunt(zcap(f, g('xc0'), p)) @ series(zcoil(f, g('xl0')*1e-12))
-    a = a @ shunt(zcap(f, g('xc1'), p)) @ series(zcoil(f, g('xl1')*1e-12))
+    a = shunt(zcap(f, g('xc1'), p)) @ series(zcoil(f, g('xl1')*1e-12))
     a = a @ shunt(zcap(f, g('xc1b'), p)) @ series(zcap(f, g('xcdc'), p))
     wst, lst = g('xrst')
     a = a @ shunt(zrsil(wst, lst, p) + zcoil(f, g('xlst')*1e-12) + zcap(f, g('xcst'), p))
     return a @ shunt(zrppd(2, g('xrsb'), p) + zcap(f, g('xcsb'), p))
 
 
-def net_out(f, x, p):
+def feed(f, x, p):
     g = lambda k: x['match_out.' + k]
     wvd, lvd = g('xrvd')
     ynv = 1/zcap(f, g('xcv'), p) + 1/(zrsil(wvd, lvd, p) + zcap(f, g('xcvd'), p)) \
         + 1/zcoil(f, g('xlfeed')*1e-12)
-    a = shunt(zcoil(f, g('xlch')*1e-12) + 1/ynv)
+    return shunt(zcoil(f, g('xlch')*1e-12) + 1/ynv)
+
+
+def net_out(f, x, p):
+    g = lambda k: x['match_out.' + k]
+    a = feed(f, x, p)
     a = a @ series(zcoil(f, g('xl2')*1e-12)) @ shunt(zcap(f, g('xc2'), p))
-    return a @ series(zcoil(f, g('xl3')*1e-12)) @ series(zcap(f, g('xcdc'), p))
+    a = a @ series(zcoil(f, g('xl3')*1e-12)) @ shunt(zcap(f, g('xc3'), p))
+    return a @ series(zcoil(f, g('xl4')*1e-12)) @ series(zcap(f, g('xcdc'), p))
 
 
-def load_conductance(f, x, p):
-    """Re(1/Z) of match_out into 50 ohm, seen from the collectors, at 73 GHz."""
+def load_admittance(f, x, p):
+    """1/Z of match_out into 50 ohm, seen from the collectors, at 73 GHz."""
     a = net_out(f, x, p)
     i = np.argmin(abs(f - F73))
     A, B, C, D = a[i, 0, 0], a[i, 0, 1], a[i, 1, 0], a[i, 1, 1]
-    return ((C*Z0 + D)/(A*Z0 + B)).real
+    return (C*Z0 + D)/(A*Z0 + B)
 
 
 def figures(f, S):
@@ -225,28 +255,53 @@ def figures(f, S):
                 mu=mu.min(), mu_local=min(local) if local else mu.min())
 
 
+def stabilised(f, x, p, S):
+    """K and MAG (dB) at 73 GHz of match_in, the core and the collector's feed."""
+    i = np.argmin(abs(f - F73))
+    s = abcd2s((net_in(f, x, p) @ s2abcd(S) @ feed(f, x, p))[i:i + 1])[0]
+    s11, s12, s21, s22 = s[0, 0], s[0, 1], s[1, 0], s[1, 1]
+    d = s11*s22 - s12*s21
+    k = (1 - abs(s11)**2 - abs(s22)**2 + abs(d)**2)/(2*abs(s12*s21))
+    mag = 10*np.log10(abs(s21/s12)*(k - np.sqrt(k*k - 1))) if k > 1 else 0.0
+    return k, mag
+
+
 def evaluate(data, x):
     out = {}
     for (corner, pset), (f, S, p) in data.items():
         amp = abcd2s(net_in(f, x, p) @ s2abcd(S) @ net_out(f, x, p))
         out[(corner, pset)] = figures(f, amp)
+        out[(corner, pset)]['k73'], out[(corner, pset)]['mag73'] = stabilised(f, x, p, S)
     return out
 
 
 # ---- the search ----
 
-def cost(data, x, g0, corner_g):
+def judged(pset):
+    """A corner at its own or another calibrated code, not an R4 set."""
+    return pset == '' or pset.startswith('code=')
+
+
+def cost(data, x):
+    """The limits' shortfalls, less a hundredth of the least gain."""
     r = evaluate(data, x)
     pen = 0.0
     for (corner, pset), m in r.items():
         pen += 200*max(0, MU - m['mu'])
-        pen += 100*max(0, (MUL if pset == '' else MUL_SWEEP) - m['mu_local'])
-        if pset == '':
-            pen += 10*max(0, m['flat'] - (FLAT_CROSS if corner in CROSSINGS else FLAT))
-    f, p = corner_g
-    pen += 100*max(0, abs(load_conductance(f, x, p)/g0 - 1) - LOAD)
-    gains = [m['gain73'] for (c, s), m in r.items() if s == '' and c not in CROSSINGS]
-    return -min(gains) + pen
+        pen += 100*max(0, (MUL if judged(pset) else MUL_SWEEP) - m['mu_local'])
+        if judged(pset):
+            pen += max(0, GAIN - m['gain73']) + max(0, m['flat'] - FLAT)
+            pen += 5*max(0, K73 - m['k73']) + max(0, MAG73 - m['mag73'])
+            if corner not in CROSSINGS:
+                pen += 2*max(0, GAIN_CORNERS - m['gain73'])
+    for corner, tol in LOAD.items():
+        f, _, p = data[(corner, '')]
+        y = load_admittance(f, x, p)
+        pen += 20*max(0, abs(y.real/LOAD_Y.real - 1) - tol)
+        if corner == 'slow_hot':
+            pen += 20*max(0, abs(y.imag - LOAD_Y.imag)/LOAD_Y.real - LOAD_B)
+    gains = [m['gain73'] for (c, s), m in r.items() if judged(s)]
+    return pen - 0.01*min(gains)
 
 
 def nelder_mead(fun, v0, step, iters):
@@ -282,31 +337,33 @@ def report(data, x, title):
     print(f'== {title}')
     for (corner, pset), m in evaluate(data, x).items():
         print(f'{corner:12s} {pset or "(drawn)":22s} gain73 {m["gain73"]:6.2f} dB  flat {m["flat"]:5.2f} dB'
-              f'  mu {m["mu"]:.4f}  mu_local {m["mu_local"]:.4f}')
+              f'  mu {m["mu"]:.4f}  mu_local {m["mu_local"]:.4f}  K73 {m["k73"]:5.2f}  MAG73 {m["mag73"]:5.2f} dB')
+    for corner in LOAD:
+        f, _, p = data[(corner, '')]
+        y = load_admittance(f, x, p)
+        print(f'load at the collector manifold, {corner}: {y.real*1e3:.1f} {y.imag*1e3:+.1f}j mS')
 
 
 def main(argv):
     if len(argv) < 2 or argv[0] not in ('evaluate', 'search'):
         raise SystemExit(__doc__)
     mode = argv[0]
-    seed, starts = 1, 1
+    seed, hops = 1, 0
     if mode == 'search':
-        seed, starts, argv = int(argv[1]), int(argv[2]), argv[2:]
+        seed, hops, argv = int(argv[1]), int(argv[2]), argv[2:]
     data = {}
     for rundir in argv[1:]:
         corner, sets, p = read_run(rundir)
         for pset, (f, S) in sets.items():
             data[(corner, pset)] = (f, S, p)
-    if ('slow_hot', '') not in data:
-        raise SystemExit('match_search: the load line is held at slow_hot, which is not among the runs')
+    for corner in LOAD:
+        if (corner, '') not in data:
+            raise SystemExit(f'match_search: the load is held at {corner}, which is not among the runs')
     x0 = read_sizes()
     report(data, x0, 'the networks in spice/')
     if mode == 'evaluate':
         return
-    f, _, p = data[('slow_hot', '')]
-    g0 = load_conductance(f, x0, p)
-    scalar = lambda k: not isinstance(x0[k], tuple)
-    keys = [k for k in SEARCHED if scalar(k)]
+    keys = [k for k in SEARCHED if not isinstance(x0[k], tuple)]
 
     def unpack(v):
         x = dict(x0)
@@ -315,23 +372,26 @@ def main(argv):
         return x
 
     def fun(v):
-        if np.any(abs(v) > np.log(2)):
+        x = unpack(v)
+        if np.any(abs(v) > np.log(2)) or x['match_in.xrsb'] > RSB_MAX:
             return 1e3
-        return cost(data, unpack(v), g0, (f, p))
+        return cost(data, x)
 
+    # Polish from the present sizes, then hop about the best point
     rng = np.random.default_rng(seed)
-    best = None
-    for start in range(starts):
-        v0 = np.zeros(len(keys)) if start == 0 else rng.normal(0, 0.15, len(keys))
-        v, c = nelder_mead(fun, v0, 0.15, 600)
-        v, c = nelder_mead(fun, v, 0.05, 600)
-        print(f'start {start}: least gain {-c:.3f} dB (penalties folded in)', flush=True)
-        if best is None or c < best[1]:
-            best = (v, c)
+    v, c = nelder_mead(fun, np.zeros(len(keys)), 0.1, 600)
+    v, c = nelder_mead(fun, v, 0.03, 300)
+    best = (v, c)
+    print(f'start: cost {c:.4f}', flush=True)
+    for hop in range(hops):
+        w = np.clip(best[0] + rng.normal(0, 0.15, len(keys)), -np.log(2), np.log(2))
+        w, cw = nelder_mead(fun, w, 0.1, 500)
+        w, cw = nelder_mead(fun, w, 0.03, 300)
+        if cw < best[1]:
+            best = (w, cw)
+        print(f'hop {hop}: cost {cw:.4f}, best {best[1]:.4f}', flush=True)
     x = unpack(best[0])
     report(data, x, 'the search')
-    print('load conductance at the collectors, slow_hot: '
-          f'{load_conductance(f, x, p)/g0 - 1:+.3%} of the present networks')
     print(json.dumps({k: round(x[k], 2) for k in keys}))
 
 

@@ -243,12 +243,44 @@ joins the segments over their width. `layout/pa_core.tcl` computes the
 return from the drawn straps and vias (Grover, *Inductance Calculations*)
 and prints it: **L_emit 0.241 pH a segment** (`pa_core` takes 0.25 pH).
 The straps' heights come from the kit's layer stack. At twice that return
-mu fell to 0.94 at 78-80 GHz at fast_cold (failure note 59): a 470 ohm
-rppd damper behind 0.61 pF at the base manifold, and networks searched
-again on the drawn core at the five corners and the crossing of fast
-transistors with slow passives (`make networks`, `scripts/match_search.py`),
-hold mu with L_emit and L_cbb at 0.5 and 2 times their estimates. Figures
-in the table above.
+mu fell to 0.94 at 78-80 GHz at fast_cold (failure note 59): a 410 ohm
+rppd damper behind 63 fF at the base manifold, and networks searched on
+the drawn core at the five corners and both crossings of transistors with
+passives (`make networks`, `scripts/match_search.py`), hold mu with L_emit
+and L_cbb at 0.5 and 2 times their estimates. Figures in the table above.
+
+## Matching networks and the capacitor corner
+
+Every cap_cmim moves by 10 % with the kit's capacitor corner, whatever
+the HBT corner, and the core's input is 0.6 + j8.2 ohm at 73 GHz (Q about
+13): a lossless L-C network that tunes it stores at least that reactance's
+energy in its capacitors, so a 10 % capacitor corner moves the tuning by
+at least 0.8 ohm against 0.6 ohm of resistance. With slow HBTs and fast
+capacitors (crossing ss_bcs_hot) **the gain misses 6 dB: 4.96 dB at
+73 GHz** (row `x_gain_73ghz` of `signoff/crossings.toml`, pending; flatness
+1.29 dB and mu 1.027 hold there). The networks were searched at the five
+corners and both crossings at once, and give that crossing as much gain
+as the other rows leave: S21 >= 8 dB at every locked corner, K >= 1.05
+and MAG >= 12.5 dB of the stabilised core (rows `r5_k73`, `r5_mag`; its
+only damping at 73 GHz is the loss of match_in's coil and of the feed's
+choke), and the load line at the collectors within 3 % at slow_hot (the
+model's OP1dB). A search that let those go reached 6.05 dB at the
+crossing, with K of the stabilised core at 0.16 at tt and the model's
+OP1dB at slow_hot at 5.02 dBm (failure note 67). The networks:
+
+| Network | From the pin | Elements |
+|---|---|---|
+| `match_in` | RFIN | shunt 93 fF, series 16.0 pH, shunt 0.20 pF, series 0.60 pF to the base manifold; there the stabiliser (1.4 ohm, 400 pH, 2.33 pF) and the damper (410 ohm behind 63 fF) |
+| `match_out` | collector manifold | the feed (9.9 pH to 4.6 pF, 98 ohm with 3.0 pF, 100 pH to VCCPA), series 36.3 pH, shunt 0.14 pF, series 107 pH, shunt 63 fF, series 65.4 pH, 3.6 pF to RFOUT |
+
+The load at the collector manifold's centre is 125 - j248 mS at slow_hot
+and 116 - j243 mS at ss_bcs_hot (`scripts/match_search.py evaluate`). The
+input is left mismatched at the fast corners (S11 about -2 to -3 dB at
+73 GHz), which flattens their gain. The networks are lumped models, not
+drawn, and their sizes are exact: 3 % on any one capacitor moves the gain
+at 73 GHz by up to 0.19 dB and the flatness by up to 0.27 dB, to 2.05 dB
+at fast_cold with match_out's first shunt 3 % large (the search's model,
+`scripts/match_search.py`, on bench `core_s`).
 
 Under +11 dBm the segment pairs broke into a half-carrier mode on the base
 tree; a 10 ohm resistor on a 71.2 pH strap between the base tree's pair
@@ -286,24 +318,23 @@ TopMetal2 density. Bench `logic_flow` in CI-665fe72:
 | DRC markers | 0 (TopMetal2's global density 27.8 %, against 24.2 % with the kit's ring: scratch runs of `flow/run.sh`, 2026-12-22) |
 | Logic power, fast corner | 0.089 mW (OpenSTA's default activity) |
 
-Runs outside CI, recorded here (`make crossings`, 2026-12-22 04:33, the
+Runs outside CI, recorded here (`make crossings`, 2026-12-23 22:35, the
 extracted core): each block's shortest bench, `cal` and `sp` at three
 crossings of the specification's ranges. The fourth named crossing, ss with
-slow passives at 1.9 V and -20 C, is the locked corner slow_cold.
+slow passives at 1.9 V and -20 C, is the locked corner slow_cold. `make
+test` judges the `sp` rows there too (`signoff/crossings.toml`: gain at
+73 GHz, flatness, mu and its least local minimum).
 
 | Crossing | cal: Iq error, code | sp: gain, flatness, mu local | cmp_start: settle at 80 ns, pin headroom | cb_bias: sink, Iq settle | dac_start: settle | lvl_shift_tr: out with VDDL absent |
 |---|---|---|---|---|---|---|
-| ff, bcs, 1.9 V, 85 C | 0.08 %, 17 | 10.8 dB, 0.52 dB, 1.112 | 0.0002 mV, 0.88 V | 183 uA, 44.5 ns | 46 ns | 0.04 uV |
-| ss, bcs passives, wcs HBT, 1.9 V, 85 C | 1.49 %, 16 | the gain misses 6 dB: 3.27 dB at 73 GHz on this design's networks (row x_gain_73ghz, pending) | 0.007 mV, 0.77 V | 163 uA, 34.3 ns | 46 ns | 3.7 nV |
-| ff, wcs passives, bcs HBT, 2.1 V, -20 C | 0.72 %, 16 | 15.2 dB, **2.46 dB**, 1.034 | **0.53 mV**, 0.95 V | 191 uA, 61.5 ns | 70 ns | 0.07 nV |
+| ff, bcs, 1.9 V, 85 C | 0.08 %, 17 | 9.99 dB, 1.09 dB, 1.150 | 0.0002 mV, 0.88 V | 183 uA, 44.7 ns | 46 ns | 0.04 uV |
+| ss, bcs passives, wcs HBT, 1.9 V, 85 C | 1.49 %, 16 | **4.96 dB: the gain misses 6 dB**, 1.29 dB, 1.150 | 0.007 mV, 0.77 V | 164 uA, 34.4 ns | 46 ns | 3.7 nV |
+| ff, wcs passives, bcs HBT, 2.1 V, -20 C | 0.71 %, 16 | 15.2 dB, 1.67 dB, 1.143 | **0.53 mV**, 0.95 V | 191 uA, 61.8 ns | 70 ns | 0.07 nV |
 
-Two blocks missed at the last crossing. The gain variation there is met
-since the networks were searched with that crossing in the search: 1.75 dB
-(bench `sp` at ff_wcs_cold, gain 16.22 dB, mu_local_min 1.069; scratch run
-of 2026-12-23 04:57, the networks of this commit without the base tree's
-odd-mode strap, which carries nothing in the even mode). The comparator
-reference's settling at 80 ns (settled at 90 ns; calibration there still
-ends within 0.72 %) was not run again and stays listed.
+Two blocks miss, both listed in `signoff/pending`: the gain with slow HBTs
+and fast capacitors (the section on the matching networks above), and the
+comparator reference's settling at 80 ns with fast transistors and slow
+passives (settled at 90 ns; calibration there still ends within 0.71 %).
 
 CI's time: `.ci/run` prints the wall time of `make test` and the CPU time of
 all it ran. CI-5d787a0, on 8 cores with nothing else running: 37 min 9 s
@@ -324,7 +355,7 @@ Verilog 13, Tcl 8.6 with tcllib, the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff`):
 
     make typ     # draw the core, cold start at typical, calibration, S-parameters at the code
-    make test    # tcltest suites, the Icarus test of pa_cal, both sign-off runs, the datasheet, then signoff/pending
+    make test    # tcltest suites, the Icarus test of pa_cal, the three sign-off runs, the datasheet, then signoff/pending
 
 `.ci/run` installs what is missing from Debian's packages, makes
 `$HOME/.xschem`, and runs `make test`. Among the tcltest suites, `tests/cold_caps.test`
@@ -336,11 +367,11 @@ about 45 s of CPU. Other targets:
 |---|---|
 | `make corners` | every row of the amplifier at the five corners, with the fixed-seed mismatch samples |
 | `make core` | draws `pa_cell` and `pa_ref` (`layout/pa_core.tcl`), DRC, LVS, extraction, then `sp`, `cal` and `mag` on the extracted core |
-| `make crossings` | each block's shortest bench, `cal` and `sp` between the corners (`signoff/crossings.toml`); outside CI |
+| `make crossings` | each block's shortest bench, `cal` and `sp` between the corners (`signoff/crossings.toml`); outside CI (its `sp` rows also run in `make test`) |
 | `make cal` | pa_cal's whole Icarus bench on the bias-loop model (`make cal-bench`: the reset test, the logic's checks, the listed misses), the model's calibration over 1000 seeds at the five corners (`make cal-seeds`, about 2 min), then the OpenROAD flow (`make flow`) |
 | `make model` | the model fitted and run at the five corners (bench `model`), its agreement with the transistors at tt (`agree`, about 20 min of CPU) and the check of the transient's setting (`agree_check`, about 35 min) |
 | `make compress` | compression sweeps of the extracted amplifier at the five corners, 50-70 min of CPU each, recorded in `doc/compress.md` and `doc/compress_CORNER.csv` (outside CI) |
-| `make networks` | the core's S-parameters at the five corners and the crossing ff_wcs_cold (bench `core_s`), then the matching networks' search (`scripts/match_search.py`), which prints the present networks' figures and the sizes it finds; outside CI, about 10 min of CPU |
+| `make networks` | the core's S-parameters at the five corners (slow_hot also at code 15) and both crossings of transistors with passives (bench `core_s`), then the matching networks' search (`scripts/match_search.py`), which prints the present networks' figures and the sizes it finds; outside CI, about 20 min of CPU |
 | `make overdrive` | bench `overdrive` at fast_hot and fast_cold, recorded in `doc/overdrive.md` (outside CI, 30-40 min of CPU a corner) |
 | `make datasheet` | `doc/datasheet.md` and its plots `doc/plots/ds_*.png` from the last sign-off run (`make test` or `make signoff`), the recorded sweeps, the model's seeds and a calibration waveform at tt; `RUN_NAME=...` names the run |
 

@@ -588,8 +588,46 @@ unless a scratch run is named; figures from scratch runs are marked so.
     2 s; 99.6 and 60.6 deg at slow_hot, 85.8 and 59.5 deg at tt (bench
     `loop`, scratch runs of 2026-12-23 05:40).
 
+67. **The gain collapsed with slow HBTs and fast capacitors** (crossing
+    ss_bcs_hot: S21 at 73 GHz 3.27 dB against 6, flatness 0.72 dB, mu
+    1.028; bench `sp` of `signoff/crossings.toml`, 2026-12-23). Cause:
+    every cap_cmim moves by 10 % with the capacitor corner whatever the HBT
+    corner, the core's input is 0.6 + j8.2 ohm (Q about 13), and the
+    networks had been searched only where the capacitor corner follows the
+    HBT corner, so they leaned on that pairing: with the networks'
+    capacitors alone at bcs the gain fell from 8.65 to 3.31 dB (the series
+    block at the manifold alone cost 2.7 dB), with the core's own
+    capacitors (each finger's 200 fF ballast) alone at bcs by 0.18 dB
+    (`scripts/match_search.py` on bench `core_s`). A lossless L-C network
+    that gives the core -j8.2 ohm stores at least that reactance's energy
+    in its capacitors, so a 10 % corner moves the tuning by at least
+    0.8 ohm against 0.6 ohm of resistance. Attempts, each searched at the
+    five corners and both crossings: (1) the same networks within a factor
+    of 2-3 of their sizes: 3.73 dB at the crossing; (2) a large DC block,
+    one low-pass section in, two gentle sections out: 6.05 dB at the
+    crossing in bench `sp`, every locked row met, but the stabilised core
+    of bench `mag` fell to K = 0.16 at tt and -0.29 at fast_hot (its
+    damping at 73 GHz was the loss of match_in's coils) and the model's
+    OP1dB at slow_hot to 5.02 dBm (the load 10 % off the load line);
+    (3) the same with K >= 1.05, the load within 3 % and S21 >= 8.05 dB at
+    the locked corners: **4.96 dB** at the crossing, flatness 1.29 dB, mu
+    1.027. Kept (3): every row holds at every corner, the crossing's load
+    conductance is within 8 % of slow_hot's (it was 30 % off), and the
+    crossing's gain stays listed in `signoff/pending`.
+68. **The networks' search read the flatness 0.3 dB low** (attempt 2 of
+    note 67: model 1.75 dB, bench `sp` 2.04 dB at slow_hot). Causes:
+    bench `core_s` took 796 points over 1-200 GHz, 0.2503 GHz apart, so the
+    band's edges fell between points where the gain falls 0.5 dB/GHz; and
+    a 2u/8.43u rppd damper read 891 - j541 ohm at 73 GHz against the
+    model's 1.22 kohm (substrate capacitance). Fix: 797 points (0.25 GHz),
+    and the damper held to 4 um or less; bench `sp` still reads the
+    flatness 0.1-0.15 dB above the model at the slow corners, which the
+    search's limit of 1.76 dB leaves room for.
+
 ## Open (listed in signoff/pending)
 
 - The 2 x 2 block of the core is a floor plan for its straps' lengths; its
   trees' inductances come from a microstrip formula, with no EM run.
 - The DAC's bit sources are m = 2^k copies, which share one mismatch draw.
+- S21 at 73 GHz with slow HBTs and fast capacitors (crossing ss_bcs_hot):
+  4.96 dB against 6 after three attempts (note 67).

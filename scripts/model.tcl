@@ -102,6 +102,9 @@ proc model::op_sp {code {tag ""}} {
     set deck "[bench::held_deck "model: operating point and S21 at 73 GHz" $code]
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+* rshunt: 1e12 ohm from every node to ground (2 pA at 2 V); without it the
+* operating point at code 10 failed every stepping at fast_hot
+.option rshunt=1e12
 .control
 set num_threads=1
 op

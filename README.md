@@ -89,7 +89,7 @@ bcs, 2.1 V; -20 / 27 / 85 C).
 | Brown-out: Iq after the new search; cell while POR_N low (own rows, tt) | 6 %; 0.5 mA | 1.04 %; 0.140 mA | - | met |
 | Kick decay, idle and +4 dBm (own row, tt and fast_cold) | >= 20 dB | -1.28 dB (+4 dBm); 108.3 dB idle | -1.28 dB (tt, +4 dBm) | **missed** (pending): floor against floor |
 | Finger against finger, idle (own row, tt and fast_cold) | >= 20 dB | 87.5 dB | 87.5 dB (tt) | met |
-| OP1dB at 73 GHz (model) | >= 5 dBm | 8.19 dBm | 6.10 dBm (slow_hot) | met |
+| OP1dB at 73 GHz (model) | >= 5 dBm | 8.19 dBm | 6.10 dBm (slow_hot) | met; the transistors miss at slow_hot (pending) |
 | Model against stepped transient, tt | within 1 dB | 1.57 dB | - | **missed** (pending) |
 | Saturated output power (stretch) | >= 8 dBm | 10.56 dBm | 10.49 dBm (slow_hot) | met |
 | PAE at OP1dB (stretch) | >= 10 % | 11.72 % | 7.44 % (slow_hot) | **missed** (pending) |
@@ -226,6 +226,23 @@ specification asks; the miss stands in `signoff/pending`. Bench `agree`
 at slow_hot reads the same 4.51 dBm, and 4.67 dBm with the output DC
 block at 0.2 pF in place of 6 pF (scratch runs of 2026-12-22, failure
 note 50).
+
+On this design's networks the transistors' OP1dB was read at slow_hot
+and at the crossing ss_bcs_hot (runs of 2026-12-23, outside CI); the
+sweep at slow_hot was stopped after three points, since KLU found no
+operating point there and Sparse costs about 25 min a point:
+
+| Where | Run | Gain | OP1dB, transistors | OP1dB, model |
+|---|---|---|---|---|
+| slow_hot | bench `agree`, 23:22 (two points around 1 dB of compression) | 8.02 dB | **3.74 dBm** | 5.88 dBm |
+| slow_hot, the former networks on the same core (commit 8a01dd2) | bench `agree`, 23:53 | 8.59 dB | 4.00 dBm | 6.10 dBm |
+| ss_bcs_hot | bench `compress` of `signoff/crossings.toml`, 23:14 (`doc/compress_crossing/compress.md`) | 4.91 dB | **3.79 dBm** | - |
+
+Both miss 5 dBm and are listed in `signoff/pending`; the networks that
+hold the crossing cost 0.26 dB of it at slow_hot. KLU's operating point
+fails at slow_hot with either networks. At ss_bcs_hot the
+sweep had not saturated by +14 dBm of drive (8.69 dBm out), so it gives
+no Psat.
 
 At fast_hot and Psat the CB device's Vce peaks at 2.27 V, past the model
 card's vce_max 1.6 V (R8); Vcb peaks at 1.68 V; one CB device's base

@@ -613,7 +613,10 @@ unless a scratch run is named; figures from scratch runs are marked so.
     the locked corners: **4.96 dB** at the crossing, flatness 1.29 dB, mu
     1.027. Kept (3): every row holds at every corner, the crossing's load
     conductance is within 8 % of slow_hot's (it was 30 % off), and the
-    crossing's gain stays listed in `signoff/pending`.
+    crossing's gain stays listed in `signoff/pending`. The transistors'
+    OP1dB, both listed: 3.79 dBm at the crossing (bench `compress`), and at
+    slow_hot 3.74 dBm against 4.00 dBm on the former networks of the same
+    core (bench `agree`, runs of 2026-12-23).
 68. **The networks' search read the flatness 0.3 dB low** (attempt 2 of
     note 67: model 1.75 dB, bench `sp` 2.04 dB at slow_hot). Causes:
     bench `core_s` took 796 points over 1-200 GHz, 0.2503 GHz apart, so the

@@ -102,9 +102,7 @@ proc model::op_sp {code {tag ""}} {
     set deck "[bench::held_deck "model: operating point and S21 at 73 GHz" $code]
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
-* rshunt: 1e12 ohm from every node to ground (2 pA at 2 V); without it the
-* operating point at code 10 failed every stepping at fast_hot
-.option rshunt=1e12
+@OPTION@
 .control
 set num_threads=1
 op
@@ -125,7 +123,14 @@ let s21c = S_2_1\[1\]
 print s21c
 .endc
 .end"
-    set out [bench::ngspice model_op$tag $deck]
+    # Try the plain deck first, then with rshunt: 1e12 ohm from every node
+    # to ground (2 pA at 2 V). At code 10 each found an operating point
+    # where the other failed every stepping: plain at tt, rshunt at fast_hot.
+    if {[catch {bench::ngspice model_op$tag [string map {@OPTION@ ""} $deck]} out]} {
+        puts "* model_op$tag: no operating point; again with rshunt=1e12"
+        set out [bench::ngspice model_op${tag}_rshunt \
+            [string map {@OPTION@ ".option rshunt=1e12"} $deck]]
+    }
     set r {}
     foreach k {iq icc idl vbrf vcbv vtap vbase vmid ibf icf dtf} { dict set r $k [bench::value $out $k] }
     dict set r s21 [cvalue $out s21c]

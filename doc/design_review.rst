@@ -6,9 +6,8 @@ test or run that shows it closed, and its status. Severity: *high* would
 ship a part that fails a binding row or does not work; *medium* costs
 margin or hides a fault; *low* is a measurement or documentation fault.
 Rows of ``signoff/eband_pa.toml`` that are not locked are the project's
-own. Figures of the first two rounds are from the CI runs they name, and
-of the third from CI-5d787a0 (both sign-off runs inside ``make test``), on
-the extracted core, unless another run is named.
+own. Figures are from CI-173991f (both sign-off runs inside ``make
+test``), on the extracted core, where a row names no other run.
 
 First review (R1-R10)
 ---------------------
@@ -28,7 +27,7 @@ First review (R1-R10)
      - rows ``r1_cal_code`` (final code 2..29) and ``r1_cal_err`` on bench
        ``cal`` at the five corners; ``iq_before_cal`` reports the reset-code
        error
-     - closed: final code 16 at the five corners, 9..23 over the seeds, CAL_ERR low; reset-code error 0.53-1.38 %
+     - closed: final code 16 at the five corners, 5..25 over the seeds, CAL_ERR low; reset-code error 0.52-1.35 % (CI-173991f)
    * - R2
      - No DAC headroom at slow_cold
      - high
@@ -41,25 +40,25 @@ First review (R1-R10)
        ``iq_after_cal_30`` (30 seeds at fast_cold), ``r3_tracking_sigma``;
        the bias loop's model over 1000 seeds (bench ``cal_model``, rows
        ``model_track_sigma``, ``model_iq_sigma``)
-     - closed for the rows: worst of 50 seeds 1.87 % (fast_hot, seed 4); 30 seeds at fast_cold 4.25 % (seed 14). The budget is not: the model's tracking sigma is 1.75 % at fast_cold against 1.6 % (1.63 % on 100 transistor seeds), and 3 of its 1000 dies there end past 6 % (pending: model_track_sigma)
+     - closed for the rows: worst of 50 seeds 5.49 % (slow_hot, seed 9); 30 seeds at fast_cold 4.64 % (seed 9) (CI-173991f). The budget is not: the model's tracking sigma is 1.75 % at fast_cold against 1.6 % (1.63 % on 100 transistor seeds), and 3 of its 1000 dies there end past 6 % (pending: model_track_sigma)
    * - R4
      - The base ballast damps nothing from 1 to 200 GHz
      - high
      - ``mu_min`` and ``mu_local`` (bench ``sp``), ``r4_mu_sweep`` and
        ``r4_mu_local_sweep`` (bench ``sp_sweep``: L_cbb and L_emit at 0.5, 1
        and 2 times their drawn estimates, fast_cold)
-     - closed: mu_min 1.028, mu_local 1.088 (worst corners); sweep 1.0254 at fast_cold, least and least local, with L_emit and L_cbb at 0.5-2 times (CI-5d787a0)
+     - closed: mu_min 1.027, mu_local 1.141 (worst corners); sweep at fast_cold 1.0267 least, 1.0287 least local, with L_emit and L_cbb at 0.5-2 times (CI-173991f)
    * - R5
      - The gain budget closed at 5.5 dB before extraction
      - high
      - ``r5_mag`` (bench ``mag``, tt and slow_hot), ``gain_73ghz``
-     - closed on the extracted core: the stabilised core's MAG 14.75 dB at slow_hot (K = 3.22), 18.46 dB at tt (K = 2.21); gain_73ghz 8.67 dB at slow_hot (CI-5d787a0) (see T8)
+     - closed on the extracted core: the stabilised core's MAG 14.84 dB at slow_hot (K = 3.16), 19.64 dB at tt (K = 1.75); gain_73ghz 8.11 dB at slow_hot (CI-173991f) (see T8)
    * - R6
      - Nothing tied the search to VCC
      - high
      - ``r6_vcc_first_*`` (bench ``cal_vcc_first``), ``r6_por_pulse_*``
        (bench ``cal_por_pulse``), ``brownout_*`` (bench ``brownout``)
-     - closed at tt: VDDL after VCC 1.04 %, code 16; POR_N pulse 28.2 cycles; brown-out 1.04 %, cell at 0.140 mA while POR_N is low
+     - closed at tt: VDDL after VCC 1.04 %, code 16; POR_N pulse 28.2 cycles; brown-out 1.04 %, cell at 0.117 mA while POR_N is low
    * - R7
      - A search ending on a range end raised DONE silently
      - high
@@ -74,7 +73,7 @@ First review (R1-R10)
      - push-pull rails (``cb_sink``, ``cb_sink_r`` >= 100 uA); the
        compression sweep at fast_hot and Psat (``make compress``, run of
        2026-12-22, ``doc/compress.md``)
-     - closed: at Psat the CB base current stays forward (2.64 uA) and the rail's sink holds vcb within 103 mV, with Vcb peaking at 1.68 V (``make compress``). The CB device's Vce still peaks at 2.27 V, past the model card's vce_max 1.6 V: reported, not designed out, and listed in ``signoff/pending`` (review_r8_vce)
+     - closed: at Psat the CB base current stays forward (2.64 uA) and the rail's sink holds vcb within 103 mV, with Vcb peaking at 1.68 V (``make compress``, 2026-12-22, on the networks before these; not run again). The CB device's Vce still peaks at 2.27 V, past the model card's vce_max 1.6 V: reported, not designed out, and listed in ``signoff/pending`` (review_r8_vce)
    * - R9
      - The model's AM-AM came from a DC transfer that sees Rb
      - high
@@ -82,7 +81,7 @@ First review (R1-R10)
        ballast, the slow bias and thermal states; ``model_vs_transient``
        (bench ``agree``) with the cell's current against drive beside the
        model's
-     - closed: the model's settled OP1dB lies 0.14 dB from the transistors' at tt (``model_vs_transient``), and bench ``agree`` prints the cell's mean current against drive beside the model's. The model's bias dynamics stay listed in ``signoff/pending`` (model_slow_state): over 12-13 ns it reads 1.21 dB higher, and its current falls with drive where the transistors' rises (failure note 47)
+     - open: the model's settled OP1dB lies 1.21 dB from the transistors' at tt (``model_vs_transient``, 0.14 dB on the networks of CI-665fe72; pending), and bench ``agree`` prints the cell's mean current against drive beside the model's. The model's bias dynamics stay listed in ``signoff/pending`` (model_slow_state): over 12-13 ns it reads 1.80 dB higher, and its current falls with drive where the transistors' rises (failure note 47)
    * - R10
      - Comparator offset had no size behind it
      - medium
@@ -145,12 +144,12 @@ Second round (S1-S15)
      - high
      - operating modes; ``iq_off_peak``, ``iq_on_peak`` at the five corners;
        ``brownout_off``
-     - closed: peak 0.153 mA while DONE is low (slow_cold), 0.140 mA in a brown-out
+     - closed: peak 0.128 mA while DONE is low (slow_cold), 0.117 mA in a brown-out
    * - S3
      - Tracking missed at held-out seeds
      - high
      - Nr = 8, Rb for x >= 2.5 at fast_cold; ``iq_after_cal_30``
-     - closed: 30 seeds at fast_cold, worst 4.25 %
+     - closed: 30 seeds at fast_cold, worst 4.64 % (seed 9)
    * - S4
      - The comparator's input pair at the edge of saturation
      - medium
@@ -167,13 +166,13 @@ Second round (S1-S15)
      - mu_min read the band edge
      - low
      - ``mu_local`` (bench ``sp``), tcltest cases sparam-3.5 to 3.8
-     - closed: least local minimum 1.105 (slow_hot)
+     - closed: least local minimum 1.141 (slow_hot)
    * - S7
      - cb_bias rang
      - high
      - ``cb_loop_pm`` (bench ``loop``, whole amplifier, search and run
        mode) and ``cb_block_pm`` (bench ``cb_loop``)
-     - closed: 57.2 deg at fast_hot (whole amplifier), 57.3 deg on the block
+     - closed: 57.0 deg at fast_hot (whole amplifier), 57.1 deg on the block
    * - S8
      - A search that started late aborted the co-simulation
      - high
@@ -190,13 +189,13 @@ Second round (S1-S15)
        on the first networks of this round (scratch runs of 2026-12-23).
        With the base tree's odd-mode strap (T5) the 10 fC kick's tone under
        +4 dBm stays under the solver's floor at reltol 1e-4, and the row
-       reads floor against floor (-1.28 dB at tt, -1.19 dB at fast_cold under +4 dBm; 108.3 and 117.2 dB idle, CI-5d787a0); listed in ``signoff/pending``
+       reads floor against floor (-7.61 dB at tt, 4.70 dB at fast_cold under +4 dBm; 108.3 and 117.3 dB idle, CI-173991f); listed in ``signoff/pending``
    * - S10
      - The load line, and the gain it costs
      - high
      - networks searched on the extracted core at five corners with the
        collector manifold in; ``gain_73ghz`` at slow_hot
-     - open: gain closed (9.42 dB at slow_hot); the model's OP1dB is 6.05 dBm at slow_hot, but the transistors' sweep there gives 4.51 dBm, under the 5 dBm limit (``make compress``, ``doc/compress.md``; pending: op1db_slow_hot_transistors)
+     - open: gain closed (8.11 dB at slow_hot); the model's OP1dB is 5.88 dBm at slow_hot, but the transistors give 3.74 dBm there, under the 5 dBm limit (bench ``agree`` at slow_hot, run of 2026-12-23 23:22; 4.51 dBm on the networks of ``doc/compress.md``; pending: op1db_slow_hot_transistors)
    * - S11
      - Large-signal figures depend on the Newton tolerance
      - medium
@@ -209,12 +208,12 @@ Second round (S1-S15)
      - high
      - no base feed switches; ``bias_loop_pm`` in search (reset and final
        code) and run mode
-     - closed: 54.7 deg at fast_cold (run mode), 86.9 deg at tt
+     - closed: 54.5 deg at fast_cold, 86.1 deg at tt
    * - S13
      - Enabling by the base feed brings back the surge
      - high
      - ``iq_on_peak`` at the five corners
-     - closed: peak 1.006 x final (fast_cold, seed 22)
+     - closed: peak 1.005 x final (fast_cold)
    * - S14
      - A held-code "before" measurement would break the calibration time
      - medium
@@ -226,12 +225,12 @@ Second round (S1-S15)
      - high
      - each rail regulated after its switch (``cb_bias``); ``cal_time``,
        ``iq_on_peak``, ``cb_iq_settle``
-     - closed: 28.2 cycles (tt); the cell within 2 % 49.2 ns after EN on the block (slow_cold)
+     - closed: 28.2 cycles (tt); the cell within 2 % 49.3 ns after EN on the block (slow_cold)
 
 Third round (T1-T13)
 --------------------
 
-Figures from CI-5d787a0 unless a run is named; the project's records are
+Figures from CI-173991f unless a run is named; the project's records are
 ``doc/overdrive.md`` (``make overdrive``) and the networks' search
 (``make networks``).
 
@@ -253,7 +252,7 @@ Figures from CI-5d787a0 unless a run is named; the project's records are
        L_emit from the drawn return); ``mu_min`` and ``mu_local`` at five
        corners; ``r4_mu_sweep`` and ``r4_mu_local_sweep`` with L_emit and
        L_cbb at 0.5, 1 and 2 times their drawn estimates
-     - closed: L_emit 0.241 pH a segment drawn (0.25 pH used); mu_min 1.028 and mu_local 1.088 at the five corners; the sweep at 0.5-2 times 1.0254 (least and least local), with the damper at the manifold and the networks searched again (failure notes 58, 59, 61, 62)
+     - closed: L_emit 0.241 pH a segment drawn (0.25 pH used); mu_min 1.027 and mu_local 1.141 at the five corners; the sweep at 0.5-2 times 1.0267 least, 1.0287 least local, with the damper at the manifold and the networks searched again (failure notes 58, 59, 61, 62)
    * - T2
      - Iq misses 6 % at a draw that CI does not run
      - high
@@ -290,7 +289,7 @@ Figures from CI-5d787a0 unless a run is named; the project's records are
      - ``kick_finger_decay`` (bench ``kick_finger``, tt and fast_cold,
        idle): every segment the ladder of ``spice/pa_seg_ladder.spice``,
        finger 0 kicked and read against finger 5
-     - closed idle: 87.5 dB at tt and 88.9 dB at fast_cold (CI-5d787a0). Under +4 dBm the reading is bound by the
+     - closed idle: 87.5 dB at tt and 89.0 dB at fast_cold (CI-173991f). Under +4 dBm the reading is bound by the
        solver's floor at reltol 1e-4 (18.72 dB at tt, a kicked run
        against its unkicked twin, scratch run of 2026-12-23, before this
        round's networks); listed in ``signoff/pending``
@@ -300,7 +299,7 @@ Figures from CI-5d787a0 unless a run is named; the project's records are
      - ``r5_mag`` (bench ``mag``): the core with match_in and the
        collector's feed; ``mag73_db`` only where K > 1 and abs(delta) < 1;
        ``r5_k73`` at five corners
-     - closed: K 2.10-3.22, MAG 14.75 dB at slow_hot and 18.46 dB at tt (CI-5d787a0); the bare core has K < 1 at all five corners
+     - closed: K 1.52-3.16, MAG 14.84 dB at slow_hot and 19.64 dB at tt (CI-173991f); the bare core has K < 1 at all five corners
        (``k73_core``)
    * - T9
      - The logic bench passes with the synchroniser removed
@@ -320,7 +319,7 @@ Figures from CI-5d787a0 unless a run is named; the project's records are
        ``CapsTest/`` cold-starts with its logic (bench ``cal``, tt); the
        former absolute path, a logic that never drives the code and a
        missing ``pa_cal.vvp`` each fail the bench
-     - closed: 5 cases pass (CI-5d787a0)
+     - closed: 5 cases pass (CI-173991f)
    * - T12
      - Documents and typed constants drift
      - low
@@ -364,12 +363,12 @@ Review of revision 4 (U1-U5)
      - medium
      - CI's summed CPU in each closing note; ``overdrive`` runs its
        recovery at a 1 ps maximum step and stays outside CI
-     - CI-5d787a0: 144.7 min of user CPU, under 150; overdrive outside CI (23-43 min a corner)
+     - CI-173991f: 122.1 min of user CPU, under 150; overdrive outside CI (23-43 min a corner)
    * - U5
      - The gain budget was still kept on the schematic
      - medium
      - ``gain_73ghz`` at slow_hot, on the extracted core, >= 8 dB kept
-     - closed: 8.67 dB at slow_hot on the extracted core with the drawn plane, the trees at the kit's heights, the damper and the odd-mode strap (CI-5d787a0)
+     - closed: 8.11 dB at slow_hot on the extracted core with the drawn plane, the trees at the kit's heights, the damper, the odd-mode strap and the networks searched with the crossings (CI-173991f)
 
 Crossings of the corners (X1)
 -----------------------------

@@ -244,7 +244,7 @@ core, at the five corners (bench `sp`, @NAME@). The band 71-76 GHz is shaded.
 
 Lines: the model (bench `model`, @NAME@). Points: transistor transients of
 the extracted core at tt (bench `agree`, @NAME@), and the recorded sweeps of `make compress`
-(doc/compress.md).
+(doc/compress.md, runs of 2026-12-22 on the networks and core before these; not run again).
 
 ![Gain against Pin](plots/ds_gain.png)
 

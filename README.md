@@ -55,8 +55,8 @@ the bias loop sees one load in every mode.
 
 ## Results
 
-Figures from one run, named **CI-5d787a0** below: `.ci/run` on a clean
-clone of commit 5d787a0 with an empty HOME, 2026-12-23 05:52-06:31. Its
+Figures from one run, named **CI-173991f** below: `.ci/run` on a clean
+clone of commit 173991f with an empty HOME, 2026-12-24 01:42-02:12. Its
 `signoff run signoff/pa_cell.toml` ended **SIGNOFF PASS** (DRC, LVS and
 extraction of the drawn core). Its `signoff run signoff/eband_pa.toml`
 ended **SIGNOFF OPEN**: every item passed but two rows, kick_decay and
@@ -70,41 +70,41 @@ bcs, 2.1 V; -20 / 27 / 85 C).
 
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| Small-signal gain at 73 GHz | >= 6 dB | 10.83 dB | 8.67 dB (slow_hot) | met |
-| Gain variation 71-76 GHz | <= 2 dB | 0.38 dB | 1.62 dB (slow_hot) | met |
-| Stability factor mu, 1-200 GHz | > 1 | 1.030 | 1.028 (fast_cold, fast_hot) | met |
-| mu, least local minimum above 2 GHz (own row) | > 1 | 1.091 | 1.088 (slow_hot) | met |
-| mu with L_emit and L_cbb at 0.5-2 times the drawn estimates (own rows, fast_cold) | > 1 | - | 1.025 (least and least local) | met |
+| Small-signal gain at 73 GHz | >= 6 dB | 10.91 dB | 8.11 dB (slow_hot) | met |
+| Gain variation 71-76 GHz | <= 2 dB | 0.59 dB | 1.88 dB (slow_hot) | met |
+| Stability factor mu, 1-200 GHz | > 1 | 1.029 | 1.027 (fast_hot, fast_cold) | met |
+| mu, least local minimum above 2 GHz (own row) | > 1 | 1.147 | 1.141 (slow_hot) | met |
+| mu with L_emit and L_cbb at 0.5-2 times the drawn estimates (own rows, fast_cold) | > 1 | - | 1.027 least, 1.029 least local | met |
 | Iq after calibration | within 6 % | 1.04 % | 1.22 % (slow_hot) | met |
-| Iq after calibration, 10 seeds at every corner | within 6 % | 1.82 % (seed 2) | 3.79 % (fast_cold, seed 2) | met |
-| Iq after calibration, 30 seeds at fast_cold (own row) | within 6 % | - | 3.79 % (seed 2) | met |
-| Iq before calibration (reset code), reported | none | 1.03 % | 1.32 % (slow_hot); 10.1 % worst seed (fast_cold) | reported |
-| Calibration done, Iq within 2 % | <= 40 cycles | 28.3 | 28.3 | met |
+| Iq after calibration, 10 seeds at every corner | within 6 % | 3.48 % (seed 9) | 5.49 % (slow_hot, seed 9) | met |
+| Iq after calibration, 30 seeds at fast_cold (own row) | within 6 % | - | 4.64 % (seed 9) | met |
+| Iq before calibration (reset code), reported | none | 1.02 % | 1.35 % (slow_hot); 12.7 % worst seed (fast_cold, seed 6) | reported |
+| Calibration done, Iq within 2 % | <= 40 cycles | 28.2 | 28.2 (tt) | met |
 | DC power, both rails, at typical | <= 60 mW | 51.2 mW | - | met |
-| Bias-loop phase margin, search and run mode | >= 45 deg | 85.8 deg | 55.1 deg (fast_cold) | met |
+| Bias-loop phase margin, search and run mode | >= 45 deg | 86.1 deg | 54.5 deg (fast_cold) | met |
 | CB-rail regulator phase margin, whole amplifier | >= 45 deg | 59.5 deg | 57.0 deg (fast_hot) | met |
 | Iq after calibration, 10 us supply ramp | within 6 % | - | 1.22 % | met |
-| Cell's peak current while DONE is low (own row) | <= 0.5 mA | 0.144 mA | 0.152 mA (slow_cold) | met |
-| Cell's peak in the 200 ns after DONE (own row) | <= 1.1 x final | - | 1.006 (fast_cold seed 21) | met |
-| Brown-out: Iq after the new search; cell while POR_N low (own rows, tt) | 6 %; 0.5 mA | 1.04 %; 0.140 mA | - | met |
-| Kick decay, idle and +4 dBm (own row, tt and fast_cold) | >= 20 dB | -1.28 dB (+4 dBm); 108.3 dB idle | -1.28 dB (tt, +4 dBm) | **missed** (pending): floor against floor |
+| Cell's peak current while DONE is low (own row) | <= 0.5 mA | 0.122 mA | 0.128 mA (slow_cold) | met |
+| Cell's peak in the 200 ns after DONE (own row) | <= 1.1 x final | 1.005 | 1.005 (fast_cold) | met |
+| Brown-out: Iq after the new search; cell while POR_N low (own rows, tt) | 6 %; 0.5 mA | 1.04 %; 0.117 mA | - | met |
+| Kick decay, idle and +4 dBm (own row, tt and fast_cold) | >= 20 dB | -7.61 dB (+4 dBm); 108.3 dB idle | -7.61 dB (tt, +4 dBm) | **missed** (pending): floor against floor |
 | Finger against finger, idle (own row, tt and fast_cold) | >= 20 dB | 87.5 dB | 87.5 dB (tt) | met |
-| OP1dB at 73 GHz (model) | >= 5 dBm | 8.19 dBm | 6.10 dBm (slow_hot) | met; the transistors miss at slow_hot (pending) |
-| Model against stepped transient, tt | within 1 dB | 1.57 dB | - | **missed** (pending) |
-| Saturated output power (stretch) | >= 8 dBm | 10.56 dBm | 10.49 dBm (slow_hot) | met |
-| PAE at OP1dB (stretch) | >= 10 % | 11.72 % | 7.44 % (slow_hot) | **missed** (pending) |
-| Stabilised core's K and MAG at 73 GHz (own rows) | K > 1; MAG >= 12 dB | K 2.21, 18.5 dB | K 2.10 (slow_cold); 14.75 dB (slow_hot) | met |
+| OP1dB at 73 GHz (model) | >= 5 dBm | 8.26 dBm | 5.88 dBm (slow_hot) | met; the transistors miss at slow_hot (pending) |
+| Model against stepped transient, tt | within 1 dB | 1.21 dB | - | **missed** (pending) |
+| Saturated output power (stretch) | >= 8 dBm | 11.87 dBm | 9.98 dBm (slow_hot) | met |
+| PAE at OP1dB (stretch) | >= 10 % | 11.95 % | 6.90 % (slow_hot) | **missed** (pending) |
+| Stabilised core's K and MAG at 73 GHz (own rows) | K > 1; MAG >= 12 dB | K 1.75, 19.6 dB | K 1.52 (fast_cold); 14.84 dB (slow_hot) | met |
 | Logic bench failures | 0 | 0 | - | met |
 | Logic flow: setup, hold slack | >= 0 ns | 1.64 ns; 0.13 ns | - | met |
 | Logic flow: DRC markers | 0 | 0 | - | met |
 
 Under +4 dBm the base tree's odd-mode strap leaves the 10 fC kick's tone
-(1.7 uV at tt) under the floor that reltol 1e-4 leaves in the segment
-differences (1-10 uV), so the kick row reads floor against floor; on this
-round's first networks, without the strap, the pairs' mode rang at
+(1.15 uV at tt, 1.2-3 ns) under the floor that reltol 1e-4 leaves in the
+segment differences (1-10 uV), so the kick row reads floor against floor;
+on earlier networks, without the strap, the pairs' mode rang at
 120-458 uV and decayed by 39-41 dB (scratch runs of 2026-12-23). The
-agree row: the transistors' OP1dB at tt is 6.62 dBm, the model's 8.19 dBm
-(bench `agree`, CI-5d787a0).
+agree row: the transistors' OP1dB at tt is 7.06 dBm, the model's 8.26 dBm
+(bench `agree`, CI-173991f).
 
 The networks are matched to the extracted core; the schematic alone, with
 no wiring capacitance, is not run again for them (5.21 dB at slow_hot on
@@ -121,29 +121,29 @@ extracted cell cannot (each manifold is one node there): every segment
 becomes a hand-written ladder of its fingers on the drawn manifolds
 (`spice/pa_seg_ladder.spice`), and segment 1's outer finger is kicked and
 read against its centre finger. Idle, the kick falls to the solver's floor
-by 3 ns: 87.5 dB at tt and 88.9 dB at fast_cold (CI-5d787a0, about 80 s
+by 3 ns: 87.5 dB at tt and 89.0 dB at fast_cold (CI-173991f, about 80 s
 of CPU a corner); with the manifolds' inductance halved and doubled,
 86.8-105.3 dB (scratch runs of 2026-12-23 02:44-02:58, before this
 round's networks). Under +4 dBm the kick's tone between the fingers is
 within 20 dB of the floor that reltol 1e-4 leaves between a kicked run
 and its unkicked twin (18.72 dB at tt, the same scratch runs): listed.
 
-The project's own rows (design review, `doc/design_review.rst`), CI-5d787a0:
+The project's own rows (design review, `doc/design_review.rst`), CI-173991f:
 
 | Row | Limit | Figure |
 |---|---|---|
-| r1_cal_code, r1_cal_err | code 2..29, CAL_ERR low | code 16 at every corner without mismatch; 9..24 over the seeds |
+| r1_cal_code, r1_cal_err | code 2..29, CAL_ERR low | code 16 at every corner without mismatch; 5..25 over the seeds |
 | r2_dac_margin (slow_cold, code 31) | >= 0 V | 0.479 V (the budget's 0.5 V is not reached) |
 | mirror_headroom (slow_hot, code 31) | >= 0.25 V | 0.408 V |
-| r3_tracking_sigma, reported | - | 1.06 % at the worst corner over 10 seeds; 1.48 % over 30 seeds at fast_cold |
-| r4_mu_sweep, r4_mu_local_sweep (fast_cold; L_emit and L_cbb at 0.5, 1, 2 times) | > 1 | 1.0254, 1.0254 (L_cbb 4 pH, L_emit 0.5 pH) |
-| r5_mag, r5_k73 | >= 12 dB; K > 1 | 14.75 dB at slow_hot (K = 3.22), 18.46 dB at tt (K = 2.21); least K 2.10 (slow_cold): the core with match_in and its feed (the bare core has K < 1) |
+| r3_tracking_sigma, reported | - | 1.86 % at the worst corner (fast_cold) over 10 seeds; 1.55 % over 30 seeds at fast_cold |
+| r4_mu_sweep, r4_mu_local_sweep (fast_cold; L_emit and L_cbb at 0.5, 1, 2 times) | > 1 | 1.0267, 1.0287 |
+| r5_mag, r5_k73 | >= 12 dB; K > 1 | 14.84 dB at slow_hot (K = 3.16), 19.64 dB at tt (K = 1.75); least K 1.52 (fast_cold): the core with match_in and its feed (the bare core has K < 1) |
 | r6 (VDDL after VCC; POR_N pulse), tt | 6 %, code 2..29; 40 cycles | 1.04 %, code 16; 28.2 cycles |
 | r10_cmp_offset, 10 seeds at tt | sigma <= 0.5 mV | 0.405 mV |
 | cmp_iref_headroom (VCC less the pin) | >= 0.4 V | 0.640 V (slow_cold); the pin sits at 1.02-1.26 V |
 | cmp_pair_sat, cmp_delay, cmp_trip | >= 50 mV; <= 40 ns; +-0.2 % | 65.1 mV (slow_hot); 36.0 ns (fast_hot); -0.073 % (slow_cold) |
 | cmp_vref_settle | <= 0.1 mV at 80 ns | 0.038 mV (slow_hot) |
-| cb_block_pm, cb_sink, cb_sink_r, cb_iq_settle | 45 deg; 100 uA; 100 uA; 100 ns | 57.3 deg; 141 uA; 131 uA; 49.2 ns (worst corners) |
+| cb_block_pm, cb_sink, cb_sink_r, cb_iq_settle | 45 deg; 100 uA; 100 uA; 100 ns | 57.1 deg; 141 uA; 131 uA; 49.3 ns (worst corners) |
 
 ## The model
 
@@ -154,15 +154,19 @@ segments' collector load, the base node's capacitance and feed, the DC
 family of the power finger with its base forced behind the ballast (R9),
 isothermal and 10 K warmer, and a thermal step. The model then runs each
 input power alone from the operating point for 60 ns, in steps of
-100 ps. Figures of bench `model` in CI-5d787a0:
+100 ps. Figures of bench `model` in CI-173991f:
 
 | Corner | OP1dB | Psat | PAE at OP1dB | Gain | OP1dB over 12-13 ns |
 |---|---|---|---|---|---|
-| tt | 8.19 dBm | 10.56 dBm | 11.72 % | 10.71 dB | 8.92 dBm |
-| slow_cold | 7.46 dBm | 11.27 dBm | 10.65 % | 11.29 dB | 8.42 dBm |
-| slow_hot | 6.10 dBm | 10.49 dBm | 7.44 % | 9.46 dB | 6.44 dBm |
-| fast_cold | 8.94 dBm | 14.61 dBm | 13.31 % | 11.85 dB | 9.07 dBm |
-| fast_hot | 8.53 dBm | 14.29 dBm | 11.93 % | 10.89 dB | 8.72 dBm |
+| tt | 8.26 dBm | 11.87 dBm | 11.95 % | 10.79 dB | 8.85 dBm |
+| slow_cold | 7.20 dBm | 10.83 dBm | 9.89 % | 10.66 dB | 8.12 dBm |
+| slow_hot | 5.88 dBm | 9.98 dBm | 6.90 % | 8.91 dB | 6.20 dBm |
+| fast_cold | 9.52 dBm | 14.12 dBm | 15.01 % | 11.98 dB | 9.72 dBm |
+| fast_hot | 8.88 dBm | 13.92 dBm | 12.98 % | 11.26 dB | 9.38 dBm |
+
+Each fit reads the operating point at three codes; where the plain deck
+finds none (code 10 at fast_hot), it is run again with `rshunt=1e12`
+(failure note 69).
 
 The fit's residuals at tt, as of CI-665fe72 (not read again on this
 round's core): AM-PM line 0.06 deg, the thermal coefficient's spread
@@ -171,13 +175,13 @@ spread 0.14 %, the thermal step's time constant 0.6 %.
 
 Against the transistors at tt (bench `agree`: a small-signal point and two
 amplitudes 1.5 dB apart around the model's Pin1dB, 13 ns each from the
-calibrated operating point, read over 12-13 ns; CI-5d787a0), the
-transistors' OP1dB is 6.62 dBm at Pin -3.34 dBm, 1.57 dB under the model's
-settled 8.19 dBm (8.92 dBm over the same 12-13 ns, 2.30 dB away): the
-locked row misses and is listed in `signoff/pending`. On the former
-networks the two were 0.14 dB apart (CI-665fe72); the networks searched
-again on the drawn core moved the model further from the transistors than
-its fit follows (design review T4, not built yet). The check of the
+calibrated operating point, read over 12-13 ns; CI-173991f), the
+transistors' OP1dB is 7.06 dBm at Pin -2.99 dBm, 1.21 dB under the model's
+settled 8.26 dBm (8.85 dBm over the same 12-13 ns, 1.80 dB away): the
+locked row misses and is listed in `signoff/pending`. On the two former
+networks the two were 1.57 dB (CI-5d787a0) and 0.14 dB (CI-665fe72)
+apart; the fit does not follow the networks searched on the drawn core
+(design review T4, not built yet). The check of the
 setting (bench `agree_check`, 0.035 dB, run of 2026-12-22 16:55-17:38) was
 not run again.
 
@@ -195,8 +199,13 @@ bench `cal_model`):
 
 Beside it, 100 transistor seeds of the amplifier held at code 16 (scratch
 runs of 2026-12-22) give a tracking sigma of 1.10 % at tt and 1.63 % at
-fast_cold, and an Iq sigma before calibration of 3.45 % and 4.92 %; CI's 10
-seeds give 0.75 % and 1.12 % (r3_tracking_sigma), a low draw.
+fast_cold, and an Iq sigma before calibration of 3.45 % and 4.92 % (on the
+networks of that day); CI-173991f's 10 seeds give 1.27 % and 1.86 %
+(r3_tracking_sigma). Each kit capacitor and resistor takes its own
+mismatch draw, and the networks now hold three more of them than in
+CI-5d787a0, so a seed need not draw the die it drew there: seed 9
+ends 5.49 % from the target at slow_hot (code 24), the worst of the 50
+seeds that CI runs, and 4.64 % at fast_cold.
 
 ## Compression and R8
 
@@ -354,14 +363,13 @@ comparator reference's settling at 80 ns with fast transistors and slow
 passives (settled at 90 ns; calibration there still ends within 0.71 %).
 
 CI's time: `.ci/run` prints the wall time of `make test` and the CPU time of
-all it ran. CI-5d787a0, on 8 cores with nothing else running: 37 min 9 s
-wall, **144.7 min** of user and 1.7 min of system CPU, under the 150 min
-that keeps CI within 120 minutes on 2 cores. What this round added and
-what paid for it: kick_finger about 2.5 min (two idle runs), the cold
-start from a folder with capitals about 1 min, r5_k73 at five corners
-under 1 min; KLU's operating point mended with rshunt (failure note 65)
-kept agree and kick on KLU (23.7 and 20.1 min of ngspice time in
-CI-5d787a0), which on Sparse had cost 39 and 29 min of
+all it ran. CI-173991f, on 8 cores with nothing else running: 30 min 13 s
+wall, **122.1 min** of user and 1.4 min of system CPU, under the 150 min
+that keeps CI within 120 minutes on 2 cores (CI-5d787a0: 144.7 min).
+The rows at the crossings (`make signoff-crossings`, bench `sp` at three
+crossings) took 28 s of wall time. KLU's operating point, mended with rshunt
+(failure note 65), keeps agree and kick on KLU (18.2 and 15.3 min of
+ngspice time in CI-173991f), which on Sparse had cost 39 and 29 min of
 ngspice time (the clean-clone run of commit 0453607). Bench `overdrive`
 (23-43 min a corner) stays outside CI (`make overdrive`).
 

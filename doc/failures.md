@@ -626,6 +626,14 @@ unless a scratch run is named; figures from scratch runs are marked so.
     and the damper held to 4 um or less; bench `sp` still reads the
     flatness 0.1-0.15 dB above the model at the slow corners, which the
     search's limit of 1.76 dB leaves room for.
+69. **The model's operating point at code 10 failed** (the clean-clone
+    runs of 2026-12-24): at fast_hot every gmin and source stepping failed
+    on the plain deck; with `rshunt=1e12` added, the same failure came at
+    tt instead, where the plain deck converges. Cause: not found; both
+    fail at the same CB device (x28 of segment 1), on the networks searched
+    for the crossing (the former networks converged plain at both). Fix: bench `model` (and `agree`, which calls it)
+    tries the plain deck first and, where it fails, again with rshunt;
+    model at tt 8.26 dBm, fast_hot 8.88 dBm (CI-173991f).
 
 ## Open (listed in signoff/pending)
 
